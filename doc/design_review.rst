@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by reading and hand calculation against the
+specification and the locked limits. A second reading of the plan later added four cases
+(R13 to R16). The table keeps each fault that held for the plan, the fix now in the design, and
+the run or test that covers it. Figures are from the schematic, in the ``signoff run`` of
+2026-12-24 unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, and status
+   * - R1
+     - Standard-threshold transfer gates measure about 24 kΩ at 0.9 V at ss, 0 C, 1.62 V, so
+       samples end short near the common mode, and a standard-threshold input pair has no
+       headroom.
+     - serious
+     - LVT transfer gates sized from an Ron sweep (input n 8 um and p 15 um), LVT input pair.
+     - ron bench, own rows input_gate_ron (1.78 kΩ at ss_cold, limit 2 kΩ) and
+       reference_gate_ron (0.31 kΩ, limit 1 kΩ); charge_error at ss_cold. Met.
+   * - R2
+     - In reset the OTA runs open loop and the output rests hundreds of offsets away from
+       vcmo, so mismatch samples start near the swing limit.
+     - serious
+     - LVT output reset gates (n 2 um, p 4 um) and a bench bit decided from the transistor
+       output during φ1.
+     - ron bench, own row output_reset_ron (4.12 kΩ at ss_cold, limit 5 kΩ); own row
+       output_swing on the transfer run (0.549 V, limit 0.6 V); mismatch row. Met.
+   * - R3
+     - A bit registered on the rising clock edge changes d while the reference gates are
+       still switching, and adds a cycle of loop delay.
+     - serious
+     - d and rst pass through latches transparent only while φ1 is high, inside the clocks
+       block.
+     - clocks bench with d toggling just after clk rises (own row clock_bit, 0 errors at every
+       corner and at ff, 0 C, 1.98 V). The startup run with the controller in place waits for
+       the controller, which is listed in signoff/pending.
+   * - R4
+     - Finite gain leaves Cs·vout/A on Cs each transfer. It follows the integrator state, so
+       the fit cannot remove it, and a flat 60 dB spends twice its error allocation.
+     - serious
+     - 70 dB design target over ±0.3 V per side at the slow corners; the 60 dB row is
+       unchanged.
+     - ota_dc at every corner (63.2 dB worst, at ss_hot). The 70 dB target is not reached
+       (68 to 69 dB at the centre of the range), but charge_error, which the target serves, is
+       0.014 % at worst. The model term waits for the model.
+   * - R5
+     - Each half moves half the charge, so a fit of one half reports a 50 % gain error.
+     - serious
+     - Figures are defined on ΔQp − ΔQn.
+     - tests/test_chargesum.py known-answer test, which fails on a factor of 2 or a swapped
+       sign. Passes.
+   * - R6
+     - vcmfb touches only capacitors and gates, so the operating point is singular or falls
+       back to a transient start with arbitrary charge on Cc.
+     - serious
+     - Reset ties vcmfb to vbcm, and every bench starts in reset with clk high. Each bench runs
+       ``optran 1 1 1 0 0 0`` before ``op`` so that a failed operating point is an error.
+     - Every bench log prints op_converged; startup row (4.30 us worst, at ff_hot, limit 5 us).
+   * - R7
+     - A 100-cycle staircase cut at 32 cycles covers a third of the input range and hides
+       even-order error.
+     - serious
+     - The stimulus script alternates the sign of its levels so any run of 17 cycles or more
+       spans ±0.6 V; bin/chargesum voids a run whose fitted ideal charges miss 90 % of full
+       scale in either sign.
+     - mismatch row (0.0123 % worst of 20 samples); short-record test in
+       tests/test_chargesum.py. Met and passing.
+   * - R8
+     - Slewing and linear settling together take 83 to 93 ns at ss_hot against 80 ns.
+     - serious
+     - Tail 120 uA, folding branches 75 uA, reference gate and summing switch below 1.2 kΩ
+       together.
+     - settling row (61.2 ns at ss_hot, limit 80 ns). Met.
+   * - R9
+     - An inverted bit moves nothing, so the settling figure reads near zero.
+     - moderate
+     - The settle run is void unless each step is 0.6 V within 1 %.
+     - settle bench. The planted fault that inverts the bit is not written yet and is listed
+       in signoff/pending.
+   * - R10
+     - The CI estimate counted about a third of the work.
+     - moderate
+     - Long benches run the core without the controller, the planted fault aims at a short
+       bench, and the budget rests on a timed run.
+     - doc/ci_budget.rst and the time per configuration printed by .ci/run.
+   * - R11
+     - A 16-cycle controller hold releases reset after the 5 us startup window.
+     - moderate
+     - 8-cycle hold from a release at 1.5 us; until the controller exists the startup bench
+       releases rst at 3.1 us itself.
+     - startup row (4.30 us worst). The run with the controller waits for the controller.
+   * - R12
+     - kT/C and current-source noise together exceed the 180 uVrms stretch row.
+     - moderate
+     - None that keeps the headroom. The row is a stretch row and gates nothing.
+     - noise bench at ss_hot and ff_hot: 599 and 672 uVrms, well above the review's 173 to
+       213 uVrms estimate because the folding and CMFB sinks run at high gm. Unmet, printed,
+       and listed in signoff/pending.
+   * - R13
+     - The planned controller pulses rst after 32 equal bits, which erases Ci for any steady
+       input above about 0.56 V in either sign, although such inputs are valid.
+     - serious
+     - Overload becomes a flag only; the integrator is reset only through rst_n or en. A
+       controller test holds d constant for 100 cycles and expects no rst pulse.
+     - Not built yet: the rule stands in signoff/pending under the controller.
+   * - R14
+     - In the second-order modulator the first integrator leaves its ±0.6 V swing (about
+       −0.06 to 1.02 V differential for a 0.48 V input), where the cascodes leave saturation,
+       and neither the bench nor the model shows it.
+     - serious
+     - ota_dc now measures A(vout) out to ±1 V and prints gain_full_db. The model clip and
+       a transistor transfer run that replays second-order bits are still to come.
+     - ota_dc: gain_full_db is 38.8 dB at ss_hot and 50.6 dB at tt, and at ff_hot the step to
+       −1 V reads negative. Still open and listed in signoff/pending.
+   * - R15
+     - Only leaf blocks are signoff cells, so the wires between the network's summing nodes
+       and the OTA are never drawn, checked or extracted, and 2 fF of coupling to the input
+       wires would add 0.2 % of full scale unseen.
+     - serious
+     - OTA, CMFB and network are to be drawn as one wired cell with its own LVS netlist, and
+       listed in an analog configuration that holds the extracted rows to the same limits.
+     - Not built yet (no layout), listed in signoff/pending.
+   * - R16
+     - The CMFB phase margin could be measured in the hold state only, while the transfer
+       state has a different load and Cr connection.
+     - serious
+     - pm_cm_deg is the worse of the φ1 and φ2 states, with Cr connected as in each state.
+     - loop bench (80.5 deg worst, at ss_cold, limit 50 deg). Fixed.
