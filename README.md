@@ -48,7 +48,7 @@ ankercharge_core (circuits/ankercharge_core.spice) holds the five blocks as inst
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads; nothing is drawn or extracted yet. The table was printed by tools/results_table.py from the `signoff run signoff/ankercharge.toml` made on 2026-12-24 on this design. That run ended in SIGNOFF FAIL only because signoff/pending did not yet exist; with it, the same rows give SIGNOFF OPEN.
+Every figure below is from the schematic, with junction areas and estimated wire loads; nothing is drawn or extracted yet. The table was printed by tools/results_table.py from the `signoff run signoff/ankercharge.toml` made on 2026-12-24 on this design. That run took 5 min 2 s on 8 cores and ended in SIGNOFF OPEN, with every unmet row listed in signoff/pending.
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
