@@ -41,7 +41,9 @@ was timed with ``/usr/bin/time -v`` on 2026-12-24 and ended SIGNOFF OPEN.
      - 5 min 2 s, 2098 CPU s (695 % of one core)
 
 ``.ci/run`` prints the time of each configuration as it goes, so a later run
-can be compared with these figures.
+can be compared with these figures. Its run on a clean clone with an empty
+HOME (2026-12-24) printed 316 s for the configuration and took 5 min 19 s in
+all, 2174 CPU s, including the package installation and the unit tests.
 
 Two cores
 ---------
