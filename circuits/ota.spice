@@ -30,7 +30,7 @@ Xsrcp srcp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 ad=43.5 as=43.5 pd=300.
 Xsrcn srcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
 
 * PMOS CASCODES
-* standard threshold for gm*ro near 150 (LVT gave under 40); wide for Vdsat about 0.12 V at 1.1 V out
+* standard threshold for gm*ro (LVT limited the output resistance); wide for Vdsat about 0.12 V at 1.1 V out
 Xcaspp voutp vbpc srcp vdd sky130_fd_pr__pfet_01v8 w=450 l=0.5 ad=130.5 as=130.5 pd=900.58 ps=900.58
 Xcaspn voutn vbpc srcn vdd sky130_fd_pr__pfet_01v8 w=450 l=0.5 ad=130.5 as=130.5 pd=900.58 ps=900.58
 

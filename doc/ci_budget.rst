@@ -53,13 +53,11 @@ minutes. The longest single run (96 s) is short next to that, so the work
 divides almost evenly. With the package installation and the unit tests
 (under a minute together) we expect CI to finish in about 20 minutes on 2
 cores, well inside the 120 minutes allowed. The 2-core figure is an estimate
-from the CPU time; CI has not been run on a 2-core machine.
+from the CPU time, because CI has not been run on a 2-core machine.
 
 Room left
 ---------
 
 The layout, extraction, model and controller rows are not built yet. The
-extracted analog rows will be the next large cost. One extracted transfer run
-at ss_cold will be timed as this one was before those rows join the
-configuration, and they are planned for the shortest bench that judges each
-row.
+extracted analog rows will be the next large cost, so one extracted transfer
+run at ss_cold is to be timed before they join the configuration.

@@ -3,16 +3,19 @@ Design notes
 
 These notes keep each failure met while the first cut was built, with its cause and the fix.
 Every figure is from the schematic (junction areas and estimated wire loads, nothing drawn),
-from the bench named beside it.
+from the bench named beside it. A figure before a fix is from that bench on the circuit before
+the fix. A figure after a fix is from the ``signoff run`` of 2026-12-24 unless another run is
+named.
 
 OTA
 ---
 
 LVT PMOS cascodes had too little intrinsic gain
    The first OTA used pfet_01v8_lvt for the PMOS cascodes to save headroom. Their gm·ro was
-   below 40, so the PMOS half limited the output resistance. We moved to standard-threshold
-   cascodes at 450/0.5 um (gm·ro near 150), wide enough to keep Vdsat near 0.12 V at a 1.1 V
-   output.
+   too low, so the PMOS half limited the output resistance. We moved to standard-threshold
+   cascodes at 450/0.5 um, wide enough to keep Vdsat near 0.12 V at a 1.1 V output. In the
+   loop bench's operating point at tt (outputs at 0.8 V) they now give gm·ro = 134, and the NMOS
+   cascodes 169. The gm·ro of the first LVT cascodes was not kept.
 
 Gain fell to 56 dB at ss_hot near the top of the swing
    With the first cascode biases, ota_dc gave 56 dB at ss_hot on the step to 1.1 V per side,

@@ -48,7 +48,7 @@ ankercharge_core (circuits/ankercharge_core.spice) holds the five blocks as inst
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads; nothing is drawn or extracted yet. The table was printed by tools/results_table.py from the `signoff run signoff/ankercharge.toml` made on 2026-12-24 on this design. That run took 5 min 2 s on 8 cores and ended in SIGNOFF OPEN, with every unmet row listed in signoff/pending.
+Every figure below is from the schematic, with junction areas and estimated wire loads; nothing is drawn or extracted yet. The table was printed by tools/results_table.py from the `signoff run signoff/ankercharge.toml` made on 2026-12-24 on this design. That run ended in SIGNOFF OPEN, with every unmet row listed in signoff/pending, and its times are in doc/ci_budget.rst.
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -72,7 +72,7 @@ Every figure below is from the schematic, with junction areas and estimated wire
 
 The same run gave these mismatch figures (20 fixed-seed samples, 32 cycles, ss_cold, schematic): worst charge error 0.0123 % of full scale, and untrimmed output offset from −1.18 to +1.54 mV per transfer.
 
-Limits are the specification's, in signoff/ankercharge.limits.toml. The noise row is a stretch row and is far from its 180 uVrms, and the model, controller and layout rows are not measured yet. signoff/pending lists each of them with its reason. The sweeps run by `make corners`, `make mc`, `make crossings` and `make timing` keep their logs and tables in results/.
+Limits are the specification's, in signoff/ankercharge.limits.toml. The noise row is a stretch row and is far from its 180 uVrms. The sfdr stretch row and the model, controller and layout rows are not measured yet. signoff/pending lists each of them with its reason. The sweeps run by `make corners`, `make mc`, `make crossings` and `make timing` keep their logs and tables in results/.
 
 ## Use
 
