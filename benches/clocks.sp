@@ -2,6 +2,7 @@ ankercharge clocks with the switch network as load
 .include circuits/clocks.spice
 .include circuits/network.spice
 .include circuits/cmfb.spice
+.include benches/wire_loads.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param period = 200n
@@ -39,6 +40,9 @@ xnetwork vdd 0 vinp vinn vrefp vrefn vcmi vcmo sump sumn voutp voutn
 * COMMON-MODE FEEDBACK
 * its switches load p1, p1b, p2, p2b and rsti; vcmfb is left to its own capacitors
 xcmfb vdd 0 voutp voutn vcmo vbcm vcmfb p1 p1b p2 p2b rsti ankercharge_cmfb
+* estimated wire loads of the blocks drawn in the integrator cell
+Xnetworkwires 0 xnetwork.leftp xnetwork.leftn xnetwork.rightp xnetwork.rightn sump sumn voutp voutn ankercharge_network_wires
+Xcmfbwires 0 vcmfb xcmfb.crbotp xcmfb.crbotn ankercharge_cmfb_wires
 
 * ANALOG BIAS
 vvinp vinp_source 0 0.9

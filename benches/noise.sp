@@ -3,6 +3,7 @@ ankercharge noise bench
 .include circuits/ota.spice
 .include circuits/cmfb.spice
 .include circuits/network.spice
+.include benches/wire_loads.inc
 
 .include benches/static_fixture.inc
 

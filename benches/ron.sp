@@ -1,5 +1,6 @@
 ankercharge switch resistance bench
 .include circuits/network.spice
+.include benches/wire_loads.inc
 
 * The gate lines are bench sources, so that pairs of gates can be closed together: with
 * the left plate shared, three pairings give each gate's own resistance.
@@ -27,6 +28,8 @@ Voutp voutp 0 0.8
 Voutn voutn 0 0.8
 Xnetwork vdd 0 vinp vinn vrefp vrefn vcmi vcmo sump sumn voutp voutn
 + p1 p1b p1a p2a p2p p2pb p2n p2nb rsti rstib ankercharge_network
+* estimated wire loads of the blocks drawn in the integrator cell
+Xnetworkwires 0 xnetwork.leftp xnetwork.leftn xnetwork.rightp xnetwork.rightn sump sumn voutp voutn ankercharge_network_wires
 
 .csparam supply = {vdd}
 

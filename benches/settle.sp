@@ -1,5 +1,6 @@
 ankercharge settle bench
 .include circuits/ankercharge_core.spice
+.include circuits/integrator.spice
 .include circuits/bias.spice
 .include circuits/ota.spice
 .include circuits/cmfb.spice

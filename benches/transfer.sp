@@ -1,5 +1,6 @@
 ankercharge transfer bench
 .include circuits/ankercharge_core.spice
+.include circuits/integrator.spice
 .include circuits/bias.spice
 .include circuits/ota.spice
 .include circuits/cmfb.spice
@@ -41,7 +42,7 @@ Adac [db_dig] [db] decide_dac
 
 .control
 set num_threads=1
-save v(voutp) v(voutn) v(xcore.sump) v(xcore.sumn) v(srcp) v(srcn) v(refps) v(refns) v(d) i(vdd) v(clk)
+save v(voutp) v(voutn) v(xcore.xintegrator.sump) v(xcore.xintegrator.sumn) v(srcp) v(srcn) v(refps) v(refns) v(d) i(vdd) v(clk)
 optran 1 1 1 0 0 0
 op
 let op_vout = op1.v(voutp) - op1.v(voutn)
@@ -65,7 +66,7 @@ let cs_value = cunit*2
 let ci_value = cunit*4
 * linearized copy on the transient's own step, so a sample is an index and no measure is printed
 let sample_index = floor(((rec_cycle + 0.5)*tclk - 1n)/0.2n + 0.5)
-linearize v(srcp) v(srcn) v(refps) v(refns) v(d) v(xcore.sump) v(xcore.sumn) v(voutp) v(voutn)
+linearize v(srcp) v(srcn) v(refps) v(refns) v(d) v(xcore.xintegrator.sump) v(xcore.xintegrator.sumn) v(voutp) v(voutn)
 let rows = tran1.rows
 let rec_vinp = vector(rows)
 let rec_vinn = vector(rows)
@@ -88,8 +89,8 @@ while row < rows
   else
     let rec_bit[row] = 0
   end
-  let rec_vsump[row] = v(xcore.sump)[index]
-  let rec_vsumn[row] = v(xcore.sumn)[index]
+  let rec_vsump[row] = v(xcore.xintegrator.sump)[index]
+  let rec_vsumn[row] = v(xcore.xintegrator.sumn)[index]
   let rec_voutp[row] = v(voutp)[index]
   let rec_voutn[row] = v(voutn)[index]
   let row = row + 1

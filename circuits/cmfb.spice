@@ -33,9 +33,4 @@ Xbn crtopn p2 vbcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 * RESET
 * gives vcmfb a DC path, so every bench starts from a true operating point
 Xrst vcmfb rsti vbcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* ESTIMATED WIRE LOADS
-Cwvcmfb vcmfb vss 10f
-Cwcrp crbotp vss 5f
-Cwcrn crbotn vss 5f
 .ends ankercharge_cmfb

@@ -55,15 +55,4 @@ Xrop_n voutp rsti vcmo vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.5
 Xrop_p voutp rstib vcmo vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xron_n voutn rsti vcmo vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xron_p voutn rstib vcmo vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* ESTIMATED WIRE LOADS
-* MIM bottom plates (metal3 over substrate, about 20 fF per pF) and routing
-Cwleftp leftp vss 25f
-Cwleftn leftn vss 25f
-Cwrightp rightp vss 8f
-Cwrightn rightn vss 8f
-Cwsump sump vss 10f
-Cwsumn sumn vss 10f
-Cwoutp voutp vss 45f
-Cwoutn voutn vss 45f
 .ends ankercharge_network

@@ -33,15 +33,4 @@ Xsrcn srcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 ad=43.5 as=43.5 pd=300.
 * standard threshold for gm*ro (LVT limited the output resistance); wide for Vdsat about 0.12 V at 1.1 V out
 Xcaspp voutp vbpc srcp vdd sky130_fd_pr__pfet_01v8 w=450 l=0.5 ad=130.5 as=130.5 pd=900.58 ps=900.58
 Xcaspn voutn vbpc srcn vdd sky130_fd_pr__pfet_01v8 w=450 l=0.5 ad=130.5 as=130.5 pd=900.58 ps=900.58
-
-* ESTIMATED WIRE LOADS
-Cwtail tail vss 15f
-Cwfoldp foldp vss 20f
-Cwfoldn foldn vss 20f
-Cwsrcp srcp vss 15f
-Cwsrcn srcn vss 15f
-Cwoutp voutp vss 25f
-Cwoutn voutn vss 25f
-Cwsump sump vss 10f
-Cwsumn sumn vss 10f
 .ends ankercharge_ota
