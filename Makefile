@@ -2,15 +2,31 @@
 CONFIG := signoff/ankercharge.toml
 SIM := signoff sim $(CONFIG)
 CORNERS := tt,ss_cold,ss_hot,ff_hot
-BENCHES := transfer settle ota_dc loop startup noise clocks ron
+BENCHES := transfer settle ota_dc loop loop_outputs startup noise clocks ron
 RESULTS := results
 TRANSFER_RUNS := build/signoff/ankercharge.sim.transfer/spec
 
-.PHONY: typ test corners mc crossings timing stimulus signoff layout model
+PYTHON := python3
+GDS := build/gds/ankercharge_integrator.gds
 
-# the whole integrator at 1.8 V, 27 C, 5 MHz, 100 cycles
-typ:
+.PHONY: typ test corners mc crossings timing stimulus signoff gds layout picture model
+
+# the whole integrator at 1.8 V, 27 C, 5 MHz, 100 cycles, with its core drawn and extracted
+typ: gds
 	$(SIM) transfer --corner tt --samples 0
+
+# the drawn core (OTA, CMFB and network); the GDS is never committed
+gds:
+	$(PYTHON) layout/core.py $(GDS)
+
+# draws, extracts and re-simulates the integrator at tt on its extracted netlist
+layout: gds
+	signoff extract signoff/ankercharge_integrator.toml ankercharge_integrator
+	$(SIM) transfer --corner tt --samples 0
+
+# doc/layout.png, rendered by the layout script with the PDK's layer colours
+picture:
+	$(PYTHON) layout/core.py $(GDS) --png doc/layout.png
 
 test:
 	python3 -m unittest discover -s tests -v
@@ -19,7 +35,7 @@ stimulus:
 	python3 tests/cases/make_transfer_stimulus.py
 
 # Each sweep writes its table to results/, failures too, and fails when a bench does.
-corners:
+corners: gds
 	@mkdir -p $(RESULTS)/corners
 	@status=0; for bench in $(BENCHES); do \
 	  $(SIM) $$bench --corner $(CORNERS) --samples 0 > $(RESULTS)/corners/$$bench.log 2>&1 || status=1; \
@@ -27,25 +43,41 @@ corners:
 	  tail -n 20 $(RESULTS)/corners/$$bench.log; \
 	done; exit $$status
 
-mc:
+mc: gds
 	@mkdir -p $(RESULTS)/mc
 	$(SIM) transfer --corner ss_cold --at cycles=32 --samples 20 > $(RESULTS)/mc/transfer.log 2>&1; \
 	  status=$$?; cp $(TRANSFER_RUNS)/table.md $(RESULTS)/mc/transfer.md; tail -n 20 $(RESULTS)/mc/transfer.log; exit $$status
 
-# the clock margins at ff, 0 C, 1.98 V, outside the locked corners
-crossings:
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
+# startup starts the bias from a zero supply, ota_dc and loop hold the OTA and CMFB rows,
+# ron the network's and clocks the clock margins.
+CROSSINGS := ss_cold ff_hot_1v62 ff_cold ss_cold_cap_low ff_hot_cap_high
+CROSSING_BENCHES := startup ota_dc loop ron clocks
+CROSSING_RUNS := build/crossings
+
+crossings: gds
 	@mkdir -p $(RESULTS)/crossings
-	$(SIM) clocks --corner ff_hot --at temp=0 --samples 0 > $(RESULTS)/crossings/clocks.log 2>&1; \
-	  status=$$?; tail -n 20 $(RESULTS)/crossings/clocks.log; exit $$status
+	@rm -f $(RESULTS)/crossings/*.log $(RESULTS)/crossings/*.md
+	@status=0; for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 3 \
+	    --out $(CROSSING_RUNS)/$$corner > $(RESULTS)/crossings/$$corner.log 2>&1 || status=1; \
+	  cp $(CROSSING_RUNS)/$$corner/spec/table.md $(RESULTS)/crossings/$$corner.md 2>/dev/null || status=1; \
+	  grep '^row ' $(RESULTS)/crossings/$$corner.log; \
+	done; exit $$status
 
-# CPU time of one whole-circuit transfer run at ss_cold
-timing:
+# CPU time of one whole-circuit transfer run at ss_cold, extracted and on the schematic
+timing: gds
 	@mkdir -p $(RESULTS)/timing
-	/usr/bin/time -v $(SIM) transfer --corner ss_cold --samples 0 > $(RESULTS)/timing/transfer_ss_cold.log 2>&1; \
-	  status=$$?; grep -E 'charge_error|User time|System time|Elapsed' $(RESULTS)/timing/transfer_ss_cold.log; exit $$status
+	@status=0; \
+	/usr/bin/time -v $(SIM) transfer --corner ss_cold --samples 0 --out build/timing/extracted \
+	  > $(RESULTS)/timing/transfer_ss_cold.log 2>&1 || status=1; \
+	/usr/bin/time -v $(SIM) transfer --corner ss_cold --samples 0 --schematic --out build/timing/schematic \
+	  > $(RESULTS)/timing/transfer_ss_cold_schematic.log 2>&1 || status=1; \
+	grep -E 'charge_error_pct=|User time|Elapsed' $(RESULTS)/timing/transfer_ss_cold*.log; exit $$status
 
-signoff:
+signoff: gds
 	signoff run $(CONFIG)
+	signoff run signoff/ankercharge_integrator.toml
 
-layout model:
+model:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1

@@ -23,7 +23,9 @@ Vrstb rstb 0 PWL(0 0 {release*tclk+10n} 0 {release*tclk+11n} {vdd})
 * BENCH BIT DECISION
 * Sampled 15 ns before phase 1 ends, from the output the last transfer left: d = 1 when
 * voutp > voutn, which subtracts the reference. Bench-only digital parts, 1 ns edges into the inverter.
-Bcmp cmp 0 v='v(voutp) - v(voutn)'
+* A 1 uV offset keeps the comparator input off the bridge threshold while the outputs sit
+* together in reset, where the operating point otherwise fails to converge at some corners.
+Bcmp cmp 0 v='v(voutp) - v(voutn) + 1u'
 Vstrobe strobe 0 PULSE(0 1 {tclk/2-15n} 0.1n 0.1n {tclk/4} {tclk})
 Acmp [cmp strobe] [cmpdig strobedig] decide_adc
 Aff cmpdig strobedig NULL NULL bit_dig db_dig decide_ff

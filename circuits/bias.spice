@@ -28,16 +28,16 @@ Xvbpcn vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58
 * A one-tenth replica of an OTA half: source, cascodes, half the tail through an input device
 * at vcmi, fixed sink, and the controlled sink diode-connected through its cascode. vbcm is then
 * the vcmfb at which the currents balance at this corner, so the stored CMFB level carries no
-* systematic current error into the output common mode. The controlled replica is 8.5 um, not
-* the scaled 7.2 um, because the kit's width-dependent threshold makes the narrow replica
-* devices carry more current; 8.5 um balances the OTA within 2 uA at every corner.
+* systematic current error into the output common mode. The controlled replica is 7.0 um, just
+* under the scaled 7.2 um: the CMFB switches' charge lifts the output common mode by a few mV at
+* ff and less at ss, and 7.0 um centres what remains between ss_hot and ff_hot.
 Xrsrc rsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 Xrsrcc vbcm vbpc rsrc vdd sky130_fd_pr__pfet_01v8 w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58
 Xrtail rtail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xrin rfold vcmi rtail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xrcasn vbcm vbnc rfold vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 Xrsink rfold vbn vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=2 ad=4.18 as=4.18 pd=29.38 ps=29.38
-Xrcm rfold vbcm vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=2 ad=2.465 as=2.465 pd=17.58 ps=17.58
+Xrcm rfold vbcm vss vss sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * ESTIMATED WIRE LOADS
 Cwvbn vbn vss 30f

@@ -1,11 +1,11 @@
 Design notes
 ============
 
-These notes keep each failure met while the first cut was built, with its cause and the fix.
-Every figure is from the schematic (junction areas and estimated wire loads, nothing drawn),
-from the bench named beside it. A figure before a fix is from that bench on the circuit before
-the fix. A figure after a fix is from the ``signoff run`` of 2026-12-24 unless another run is
-named.
+These notes keep each failure met while the integrator was built and drawn, with its cause and
+the fix. Each figure names the bench that made it and says whether it is from the schematic
+(junction areas and estimated wire loads) or from the extracted core. A figure before a fix is
+from that bench on the circuit before the fix. The notes up to Noise were written on the first
+cut, whose figures came from the ``signoff run`` of 2026-12-24 on the schematic.
 
 OTA
 ---
@@ -90,15 +90,299 @@ ngspice control-language traps
    and ``lt``. Vectors belong to the plot that made them, so figures that must survive a new
    analysis are kept as variables or named through their plot.
 
+A failed measure in the loop bench kept the other state's value
+   ngspice keeps the last value of a measure that fails, so a switch state whose loop gain
+   never crossed 0 dB would have reported the other state's margin. Both loop benches now set
+   every figure to a marker before its measure and print no margin, exiting with an error, when
+   a marker survives. A copy whose φ1 sweep stopped at 1 MHz checked it: φ1 printed "not
+   measured" and no pm figure appeared.
+
+The transfer bench's comparator sat on its threshold in reset
+   While the integrator is in reset the outputs sit together, so the bench comparator's
+   input lay within picovolts of the adc_bridge threshold, and the operating point at ss_hot
+   failed with convergence problems at the comparator's digital output. A change of 0.004 um2
+   in one drain area decided whether it converged. The comparator input now carries a 1 uV
+   offset, which keeps it off the threshold and moves no decision.
+
 Noise
 -----
 
-The noise estimate is three times the plan's
-   The noise bench gives 599 uVrms at ss_hot and 672 uVrms at ff_hot against the stretch row's
-   180 uVrms and the plan's 173 to 213 uVrms. Integrating from 1 MHz instead of 1 kHz changes
-   it by 1 %, so it is white noise. Per device, the fixed folding sinks lead (about 150 uV each
-   at the output, ff_hot), then the CMFB sinks (110 uV), the PMOS sources (80 uV), the NMOS
-   cascodes (70 uV) and the input pair (67 uV). The sinks carry 90 uA at gm/Id near 17 (ss_cold)
-   for headroom, so their gm is about twice that of the input devices. Lower noise needs longer or
-   narrower sinks, which costs the output swing that R14 of the design review already finds
-   short. The row is a stretch row and stays printed as unmet.
+The noise row is an estimate from .noise, because ngspice has no periodic noise analysis. What
+a transfer leaves behind is the charge on Cs when its right-plate switch opens, so the noise
+bench integrates the differential voltage across Cs (leftp − rightp − leftn + rightn) from
+1 kHz to 100 GHz in each static switch state:
+
+- φ2 (transfer) holds the OTA, the reference gates and the sum switches.
+- φ1 (sampling) holds the input gates and the cm switches. OTA noise leaves no charge in this
+  state, because the summing node is isolated.
+
+The φ1 part is never taken below 2kT/Cs at the corner's own Cs, because .noise reads under
+kT/C through the kit's switches. The two parts add in power. A 100 Ω resistor on 1 pF at 85 C
+goes through the same band as a known answer. Its pole (1.6 GHz) is faster than any switch on
+Cs, so the check also shows that the band reaches far enough. It reads 0.54 % under kT/C, and
+the bench withholds input_uvrms when the error exceeds 2 %.
+
+The table gives the noise bench on the present circuit (first-cut sink sizes, OTA devices
+modelled as their drawn fingers), from the ``signoff run`` of 2026-12-25 on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - φ2 (uVrms)
+     - φ1 as read (uVrms)
+     - 2kT/Cs (uVrms)
+     - input_uvrms
+   * - tt
+     - 152.0
+     - 79.5
+     - 91.0
+     - 177.2
+   * - ss_cold
+     - 133.2
+     - 71.3
+     - 81.8
+     - 156.3
+   * - ss_hot
+     - 154.9
+     - 83.6
+     - 93.6
+     - 181.0
+   * - ff_hot
+     - 180.2
+     - 91.0
+     - 106.1
+     - 209.1
+
+The first estimate referred the output noise through Ci/Cs
+   The first noise bench integrated the φ2 output noise and multiplied it by Ci/Cs = 2. It
+   printed 599 uVrms at ss_hot and 672 uVrms at ff_hot (``signoff run`` of 2026-12-24). The
+   charge that stays is the charge on Cs when the sum switch opens, and the summing node
+   follows the output only through the feedback factor (about 0.64), so that referral
+   overstated the OTA part about threefold. On the first-cut sizes the repaired bench gives
+   166.2 uVrms for φ2 and 93.6 uVrms (2kT/Cs) for φ1 at ss_hot, 190.8 uVrms in all, and 192.6,
+   106.1 and 219.9 uVrms at ff_hot (noise bench, ``signoff sim``, schematic).
+
+ngspice adds tnom to a resistor's own temperature in .noise
+   With temp=85 on the known-answer resistor, ngspice 45 took its noise at 112 C (85 C plus
+   tnom), and the check read 3.1 % high. A plain deck of the resistor and 1 pF confirmed it
+   (temp=27 gave 54 C). The bench now raises the resistor to 85 C through dtemp, computed from
+   the corner's temperature, which ngspice honours.
+
+The folding sinks lead the φ2 noise
+   The φ2 analysis with per-device output, on the first-cut sizes at ff_hot (192.6 uVrms in
+   all, schematic), gives 85 and 87 uVrms for the fixed sinks, 64 and 65 uVrms for the CMFB
+   sinks, 46 and 48 uVrms for the PMOS sources, 39 uVrms for each input device, 34 and
+   37 uVrms for the sum switches and less for the rest. The sinks carry 62 % of the noise
+   power. At ss_hot their gm is 1.33 mS (fixed)
+   plus 0.66 mS (controlled) per side against 0.66 mS for an input device, and the kit's NMOS
+   makes about 2.6 times the drain noise of the LVT input device per unit gm.
+
+   The 180 uVrms row needs φ2 at or below 145 uVrms at ff_hot, where 2kT/Cs alone is
+   106 uVrms. With silent sinks φ2 would still be about 120 uVrms, so the sinks may keep only
+   about 30 % of their noise power. For 135 uA that means gm/Id near 4.5 and a Vdsat near
+   0.4 V, while at a 0.5 V output the fold has to stay below about 0.3 V for the NMOS cascode
+   (Vdsat 0.11 V at ss_hot) to hold the gain. The row is therefore out of reach with this OTA,
+   and we made three attempts to get as close as the binding rows allow.
+
+Lower-gm folding sinks
+   An attempt could be kept only if every binding row still held at all four corners with at
+   least half of its present margin, so the gain had to stay at or above 61.6 dB and the
+   start-up at or below 4.65 us. Each attempt ran noise, loop, ota_dc, settle, startup and
+   transfer at the four corners (``signoff sim``, schematic). The references in the
+   bias block (NMOS reference, its two mirrors and the replica's fixed sink) were scaled with
+   the sinks to keep their densities, and the cascode-bias diode was lengthened to move the
+   fold up with the sinks' Vdsat.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - attempt
+        - fixed sinks
+        - CMFB sinks
+        - diode
+        - noise ss_hot, ff_hot (uVrms)
+        - worst gain (dB)
+        - worst start-up (us)
+        - result
+      * - first cut
+        - 144/2
+        - 72/2
+        - 1/2.5
+        - 190.8, 219.9
+        - 63.2 (ss_hot)
+        - 4.30 (ff_hot)
+        -
+      * - 1
+        - 72/4
+        - 36/4
+        - 1/3
+        - 171.7, 196.7
+        - 59.4 (ss_cold)
+        - 7.90 (ff_hot)
+        - gain and start-up fail
+      * - 2
+        - 96/3
+        - 72/2
+        - 1/2.75
+        - 184.3, 212.8
+        - 62.5 (ss_hot)
+        - 4.10 (ff_hot)
+        - transfer void at ss_hot
+      * - 3
+        - 84/3.5
+        - 72/2
+        - 1/2.75
+        - 181.0, 209.1
+        - 61.7 (ss_hot)
+        - 4.10 (ff_hot)
+        - held every row, not kept
+
+   Attempt 1 cut the W/L of both sinks to a quarter at the same gate area, with the replica's
+   controlled sink at 4.45/4. The gain fell below 60 dB at three corners, and the start-up
+   row failed at ss_cold and ff_hot (7.8 and 7.9 us against 5 us) because the common mode
+   settled about 10 mV from vcmo. Half the gm on vcmfb doubles the common-mode shift that the
+   replica's current error and the CMFB refresh cause. In the noise bench's operating point the
+   vcmfb that balances the OTA lay from −6.3 to +5.5 mV from vbcm over the corners, against
+   −1.8 to +2.2 mV on the first cut. From then on the CMFB sinks kept their size. Attempt 1 ran
+   before the network's switches became two-finger devices, and the later runs include them.
+
+   Before attempt 2, single ota_dc runs at ss_hot with both sinks at 96/3 and 48/3 gave 62.3,
+   62.5 and 62.1 dB with the diode at 1/2.5, 1/2.75 and 1/3, so the diode went to 1/2.75.
+   Attempt 2 held every row where it ran, but the transfer run at ss_hot stopped in its
+   operating point, so its charge error at that corner is missing. ngspice reported
+   convergence problems at the bench comparator's digital output, whose analog input sits
+   within picovolts of the adc_bridge threshold (0 V) while the integrator is in reset. The
+   first-cut sizes stop the same way on the present network, and a change of 0.004 um2 in one
+   drain area of the bias block decides whether the operating point converges, so this is a
+   hazard of the transfer bench and not of the sizes.
+
+   Attempt 3 held every binding row with the margin that the rule asks. It bought 10 uVrms
+   and left the stretch row unmet, while the gain margin at ss_hot fell from 3.2 dB to 1.7 dB,
+   and the crossing at ff, 85 C and 1.62 V, which reads 2.5 dB below ss_hot on the first cut,
+   would have had almost none. We therefore returned to the first-cut sinks. The figures of
+   attempt 3 are kept below as its record (``signoff sim``, schematic, with the single-device
+   OTA models of that time). Its mismatch run (20 fixed-seed samples of 32 cycles at ss_cold)
+   gave a worst charge error of 0.0133 % of full scale and untrimmed offsets from −1.07 to
+   +1.50 mV.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_hot
+      * - charge error (% FS)
+        - 0.0124
+        - 0.0121
+        - 0.0150
+        - 0.0160
+      * - settling (ns)
+        - 44.9
+        - 54.4
+        - 60.3
+        - 40.2
+      * - OTA gain over ±0.6 V (dB)
+        - 65.7
+        - 66.9
+        - 61.7
+        - 62.6
+      * - differential phase margin (deg)
+        - 73.5
+        - 74.7
+        - 75.6
+        - 72.2
+      * - CMFB phase margin (deg)
+        - 84.4
+        - 81.2
+        - 83.6
+        - 84.9
+      * - start-up to 10 mV (us)
+        - 1.00
+        - 3.70
+        - 1.20
+        - 4.10
+      * - supply current (uA)
+        - 323.6
+        -
+        -
+        -
+      * - largest differential output (V)
+        - 0.549
+        - 0.530
+        - 0.530
+        - 0.549
+
+Layout
+------
+
+The figures below are from the extracted integrator (``signoff extract``, capacitance only)
+unless a note says otherwise. The runs named are ``signoff sim`` runs of the transfer bench
+made while the core was being drawn, not the final sign-off run.
+
+An input step reached the summing nodes through the Cs bottom-plate lines
+   The first array had Ci units above and below a row of Cs units, so the met4 lines that
+   carry the Cs bottom plates (leftp, leftn) crossed the Ci units, whose top plates are the
+   summing nodes. The extraction gave 8.8 fF from leftp to sump. Each full-scale input step
+   then moved about 5 fC into each summing node, and the first extracted transfer run at
+   ss_cold read 0.77 % of full scale at the input steps against 0.011 % on the schematic.
+   The array now holds the Cs units in the middle column between two Ci columns, so the
+   bottom-plate lines cross only Cs units and dummies.
+
+A left-plate line beside a summing-node line
+   After the first rearrangement the transfer run still read 0.20 % (ss_cold) and 0.23 % (tt)
+   at the input steps. The sumn line at the edge of a Ci column ran 1.5 um from the leftp line
+   of the Cs column for the whole height of the array (4.8 fF). The columns now put a grounded
+   line at every edge that faces a left-plate line, and the summing-node lines sit between
+   grounded and output lines.
+
+The output lines coupled unequally to the two summing nodes
+   The same run gave a gain error of 0.72 % at tt against 0.04 % on the schematic. The
+   voutp line ran beside the sump line, so the extracted sump-to-voutp capacitance (31.6 fF)
+   exceeded sump-to-voutn (17.9 fF), and the difference acted as extra feedback capacitance.
+   In each Ci column the output lines now run side by side and each crosses two units of each
+   half, which makes the four couplings between outputs and summing nodes equal within
+   2.1 fF.
+
+Pads of other nets on a rising line
+   Each array line lands on its own south bus through a via stack whose met3 pad lies on the
+   buses below it. A voutp line from the OTA, rising through those buses, shorted to the
+   vss pad of a dummy column, and LVS reported vss and voutp as one net. A line from below now
+   rises clear of every other net's stripe or directly under a stripe of its own net.
+
+Clock lines over a rail landing
+   The clock lines of the transfer gates rose through the pad where a vss stripe lands on the
+   row's upper tap, and LVS reported p1 and p2p shorted to the substrate. The clock lines now
+   start clear of every rail stripe.
+
+Latch-up distance in tall rows
+   Magic's LU.2 and LU.3 rules flagged the upper parts of the 12.5 um to 18.75 um fingers,
+   which lay more than 15 um from the tap under the bus stack. Every row now has a second tap
+   above its gate buses.
+
+The two halves of the tail shared no bias line
+   The tail and PMOS source rows are split by the input pair, and their gate buses ended at
+   the pair, so vbp reached the right half only through the left. A full-width vbp bus under
+   the source row now joins both halves.
+
+Schematic devices did not model the drawn fingers
+   A 450 um PMOS cascode drawn as 24 fingers of 18.75 um carries about 5 % more current than
+   the single 450 um device of the schematic, because the PDK's models are binned by finger
+   width. The extracted core then drew 348 uA instead of 329 uA at tt, and its output common
+   mode settled about 14 mV above vcmo, which the startup row would miss. Every drawn device
+   of more than one finger now carries nf in its schematic (ignored by LVS), so the schematic
+   and the extraction bin alike. With the OTA modelled that way, the vcmfb that balances the
+   OTA in the loop bench's operating point lay 10 to 14 mV above vbcm over the four corners
+   (schematic), and the CMFB replica in the bias block no longer needed its 8.5 um controlled
+   sink. The scaled 7.2 um puts the static balance within −0.4 to +1.7 mV of vbcm.
+
+The output common mode sat at the edge of its window at ff_hot
+   With the 7.2 um replica the first whole run on the extracted core (``signoff run`` of
+   2026-12-25) missed the startup row at ff_hot, 5.099 us against 5 us. The output common
+   mode settled 4 to 10 mV above vcmo there, alternating with the bit, because the charge of
+   the CMFB switches adds to the static balance, more at ff and 1.98 V than at ss. A replica of
+   7.0 um lowers the balance by about 2 mV, and the extracted startup bench then settles at
+   1.0, 3.5, 3.7 and 0.9 us (tt, ss_cold, ss_hot, ff_hot), with the common mode over the last
+   2 us between −3.1 and +7.4 mV of vcmo. 6.6 um pushed ss_hot to 5.0 us.

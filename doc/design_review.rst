@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work began, by reading and hand calculation against the
 specification and the locked limits. A second reading of the plan later added four cases
-(R13 to R16). The table keeps each fault that held for the plan, the fix now in the design, and
-the run or test that covers it. Figures are from the schematic, in the ``signoff run`` of
-2026-12-24 unless another run is named.
+(R13 to R16), a review of the first circuit three more (R17 to R19), and a review of the
+changed plan, with the drawn core, the last five (R20 to R24). The table keeps each fault that
+held, the fix now in the design, and the run or test that covers it. Figures are from the
+``signoff run`` of 2026-12-25, from the extracted core where the bench instantiates it
+(transfer, settle, startup, loop) and from the schematic otherwise, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -133,3 +135,59 @@ the run or test that covers it. Figures are from the schematic, in the ``signoff
      - serious
      - pm_cm_deg is the worse of the φ1 and φ2 states, with Cr connected as in each state.
      - loop bench (80.5 deg worst, at ss_cold, limit 50 deg). Fixed.
+   * - R17
+     - The noise bench referred the φ2 output noise through Ci/Cs, which overstates the OTA
+       part about threefold (599 uVrms printed at ss_hot against about 194 uVrms).
+     - serious
+     - The bench integrates .noise of the differential voltage across Cs in the φ2 and φ1
+       states, takes φ1 never below 2kT/Cs at the corner's Cs, and adds the two in power.
+     - noise bench at ss_hot and ff_hot, with its known-answer case (own row
+       noise_known_answer, a resistor on 1 pF at 85 C within 2 % of kT/C). The stretch row
+       stays unmet after three recorded attempts (design notes, Noise). Fixed.
+   * - R18
+     - A failed measure in the loop bench keeps the previous state's value.
+     - moderate
+     - Each figure is cleared to a marker before its measure, and a surviving marker voids the
+       run.
+     - loop and loop_outputs benches; the voiding was checked on a copy with a cut sweep
+       (design notes, Benches). Fixed.
+   * - R19
+     - Waveforms of the first circuit as read: summing-node kicks, plate levels and output
+       swing stay inside the rails, and no fault was found.
+     - none
+     - None needed.
+     - transfer bench (output_swing row, 0.6 V limit) at every corner.
+   * - R20
+     - The drawn blocks' schematics held ideal wire-load capacitors, which LVS of the drawn
+       core refuses.
+     - serious
+     - ota.spice, cmfb.spice and network.spice are devices only. Their loads are in
+       benches/wire_loads.inc, which only the benches that simulate those blocks alone on the
+       schematic instantiate, by inner node name.
+     - LVS of ankercharge_integrator in signoff/ankercharge_integrator.toml (match); the
+       ota_dc, loop_outputs, noise, clocks and ron benches. Fixed.
+   * - R21
+     - The φ1 noise floor depends on the corner's own Cs (2kT/Cs is 93.6 uVrms at ss_hot and
+       106 uVrms at ff_hot).
+     - moderate
+     - The noise bench computes Cs from the PDK's MIM parameters at each corner.
+     - noise bench, which prints the floor it used. Fixed.
+   * - R22
+     - The feed-forward modulator keeps the first integrator inside its swing only for tones
+       below about fs/240 at 0.9 of full scale.
+     - moderate
+     - The sfdr tone lies in the band of an oversampling ratio of at least 128.
+     - model bench and the replay run. Not built yet, listed in signoff/pending.
+   * - R23
+     - A steady 0.9 FS replay would be void, because its ideal charges never reach 90 % of
+       full scale in both signs.
+     - moderate
+     - The replay uses a 0.9 FS tone of one period in 100 cycles.
+     - replay run. Not built yet, listed in signoff/pending.
+   * - R24
+     - The model's clip point exists at one corner of four, and the ff_hot gain curve is
+       incomplete.
+     - moderate
+     - Clip at the 40 dB point or at the end of the sweep, repair the ff_hot sweep, and fail
+       the model bench when the curve is incomplete.
+     - model bench at every corner. Not built yet, listed in signoff/pending.

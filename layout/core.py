@@ -1,0 +1,748 @@
+#!/usr/bin/env python3
+"""Draws ankercharge_integrator (OTA, CMFB and switch network in one cell) on SKY130."""
+import argparse
+import math
+import os
+
+import klayout.db as db
+
+# LAYERS
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
+    "met5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "lvtn": (125, 44),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
+
+# CUTS BETWEEN METALS
+# size, spacing, and enclosure by the metals below and above (the larger of the kit's two values)
+CUTS = {
+    "licon": (0.17, 0.17, 0.0, 0.0),
+    "mcon": (0.17, 0.19, 0.0, 0.06),
+    "via1": (0.15, 0.17, 0.085, 0.085),
+    "via2": (0.20, 0.20, 0.085, 0.065),
+    "via3": (0.20, 0.20, 0.09, 0.065),
+    "via4": (0.80, 0.80, 0.19, 0.31),
+}
+CUT_ABOVE = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3", "met4": "via4"}
+
+# DEVICE RULES
+SD = 0.48            # source/drain strip, contact plus gate clearance
+ISLAND_GAP = 0.42    # between diffusion islands of one row
+BUS_WIDTH = 0.6      # met2 buses along a row
+BUS_PITCH = 1.0
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.label_index = {name: self.layout.layer(*spec) for name, spec in LABELS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        dbu = self.layout.dbu
+        self.cell.shapes(self.index[layer]).insert(db.Box(
+            round(snap(x1) / dbu), round(snap(y1) / dbu), round(snap(x2) / dbu), round(snap(y2) / dbu)))
+
+    def label(self, layer, x, y, text):
+        dbu = self.layout.dbu
+        self.cell.shapes(self.label_index[layer]).insert(
+            db.Text(text, db.Trans(round(snap(x) / dbu), round(snap(y) / dbu))))
+
+    def cuts(self, cut, x1, y1, x2, y2):
+        """Fills a rectangle with as many cuts as fit, centred."""
+        size, space, _, _ = CUTS[cut]
+        columns = max(1, int((x2 - x1 - size) / (size + space) + 1e-9) + 1)
+        rows = max(1, int((y2 - y1 - size) / (size + space) + 1e-9) + 1)
+        left = (x1 + x2) / 2 - (columns * size + (columns - 1) * space) / 2
+        bottom = (y1 + y2) / 2 - (rows * size + (rows - 1) * space) / 2
+        for column in range(columns):
+            for row in range(rows):
+                x = left + column * (size + space)
+                y = bottom + row * (size + space)
+                self.box(cut, x, y, x + size, y + size)
+
+    def via(self, lower, upper, x1, y1, x2, y2):
+        """Via stack from one metal to another over a rectangle that all the metals cover."""
+        start, stop = METALS.index(lower), METALS.index(upper)
+        for level in range(start, stop + 1):
+            self.box(METALS[level], x1, y1, x2, y2)
+        for level in range(start, stop):
+            cut = CUT_ABOVE[METALS[level]]
+            margin = max(CUTS[cut][2], CUTS[cut][3])
+            self.cuts(cut, x1 + margin, y1 + margin, x2 - margin, y2 - margin)
+
+
+def fet_row(d, x0, y0, kind, w, l, islands, bottom=None, top=None, lvt=False, rail=None,
+            tie=None, span=None, top_spans=None, tap_span=None, tap=True):
+    """A row of fingers of length l, bottom of the diffusion at y0.
+
+    Each island is a list alternating strip and gate nets (strip, gate, strip, ... strip) on one
+    piece of diffusion, or a pair (width, list) where its width is not w. Strips run down in met1
+    to met2 buses below the row, in the order given by bottom (nearest first), except strips of
+    the rail net, which run on to the tap strip under the buses. Gates are joined by poly bars
+    above the diffusion and run up to met2 buses in the order given by top; a gate on the tie net
+    (a dummy) is strapped to the strip beside it instead. A number in place of an island leaves
+    that much room for another row. Bottom buses run over span, top buses over top_spans, and
+    the bottom tap over tap_span.
+    """
+    strips, gates, tops = [], [], []
+    x = x0
+    for island in islands:
+        if isinstance(island, (int, float)):
+            x += island
+            continue
+        width, nets = island if isinstance(island, tuple) else (w, island)
+        start = x
+        for index, net in enumerate(nets):
+            if index % 2 == 0:
+                strips.append((x + SD / 2, net, width))
+                x += SD
+            else:
+                gates.append((x, net, len(strips), width))
+                x += l
+        d.box("diff", start, y0, x, y0 + width)
+        tops.append(y0 + width)
+        x += ISLAND_GAP
+    x_end = x - ISLAND_GAP
+    y1 = max(tops)
+    xa, xb = span or (x0, x_end)
+    bottom = bottom or [net for net in dict.fromkeys(net for _, net, _ in strips) if net != rail]
+    top = top or [net for net in dict.fromkeys(net for _, net, _, _ in gates) if net != tie]
+    result = {"x": (x0, x_end), "bottom": {}, "top": {}, "strips": strips, "y": (y0, y1)}
+
+    # BUSES
+    for index, net in enumerate(bottom):
+        high = y0 - 0.5 - index * BUS_PITCH
+        result["bottom"][net] = (high - BUS_WIDTH, high)
+        d.box("met2", xa, high - BUS_WIDTH, xb, high)
+    for index, net in enumerate(top):
+        low = y1 + 1.0 + index * BUS_PITCH
+        result["top"][net] = (low, low + BUS_WIDTH)
+        for left, right in top_spans or [(x0, x_end)]:
+            d.box("met2", left, low, right, low + BUS_WIDTH)
+    bus_low = y0 - 0.5 - len(bottom) * BUS_PITCH + (BUS_PITCH - BUS_WIDTH)
+    tap_high = bus_low - 0.4
+    tap_low = tap_high - 0.53
+
+    # SOURCE AND DRAIN STRIPS
+    for xc, net, width in strips:
+        d.cuts("licon", xc - 0.085, y0 + 0.06, xc + 0.085, y0 + width - 0.06)
+        d.box("li", xc - 0.165, y0 - 0.02, xc + 0.165, y0 + width + 0.02)
+        d.cuts("mcon", xc - 0.085, y0 + 0.06, xc + 0.085, y0 + width - 0.06)
+        if net == rail:
+            d.box("met1", xc - 0.16, tap_low + 0.1, xc + 0.16, y0 + width)
+            continue
+        low, high = result["bottom"][net]
+        d.box("met1", xc - 0.16, low, xc + 0.16, y0 + width)
+        d.cuts("via1", xc - 0.075, low + 0.1, xc + 0.075, high - 0.1)
+
+    # GATES
+    groups = []
+    for xg, net, strip_index, _ in gates:
+        if groups and groups[-1]["net"] == net and groups[-1]["strip"] == strip_index - 1 and \
+                abs(xg - groups[-1]["right"] - SD) < 1e-6:
+            groups[-1]["right"] = xg + l
+        else:
+            groups.append({"net": net, "left": xg, "right": xg + l, "centres": []})
+        groups[-1]["strip"] = strip_index
+        groups[-1]["centres"].append(xg + l / 2)
+    for xg, _, _, width in gates:
+        d.box("poly", xg, y0 - 0.13, xg + l, y1 + 0.75)
+    for group in groups:
+        left, right, centres = group["left"], group["right"], group["centres"]
+        d.box("poly", left - 0.1, y1 + 0.3, right + 0.1, y1 + 0.75)
+        for xc in centres:
+            d.box("licon", xc - 0.085, y1 + 0.44, xc + 0.085, y1 + 0.61)
+            d.box("mcon", xc - 0.085, y1 + 0.44, xc + 0.085, y1 + 0.61)
+        d.box("li", centres[0] - 0.165, y1 + 0.36, centres[-1] + 0.165, y1 + 0.69)
+        bar_left = min(centres[0] - 0.145, (left + right) / 2 - 0.2)
+        bar_right = max(centres[-1] + 0.145, (left + right) / 2 + 0.2)
+        if group["net"] == tie:
+            # strap the dummy gate to the tie strip on its outer side
+            side = [s for s in strips if abs(s[0] - (left - SD / 2)) < 1e-6 and s[1] == tie]
+            side = side or [s for s in strips if abs(s[0] - (right + SD / 2)) < 1e-6 and s[1] == tie]
+            xs = side[0][0]
+            d.box("met1", min(bar_left, xs - 0.16), y1 + 0.38, max(bar_right, xs + 0.16), y1 + 0.67)
+            d.box("met1", xs - 0.16, y0 + side[0][2] - 0.3, xs + 0.16, y1 + 0.67)
+            continue
+        d.box("met1", bar_left, y1 + 0.38, bar_right, y1 + 0.67)
+        low, high = result["top"][group["net"]]
+        step = max(1, len(centres) // 4)
+        for xc in centres[::step]:
+            d.box("met1", xc - 0.16, y1 + 0.38, xc + 0.16, high)
+            d.cuts("via1", xc - 0.075, low + 0.1, xc + 0.075, high - 0.1)
+    npc = []
+    for group in groups:
+        low = min(group["left"] - 0.1, group["centres"][0] - 0.185)
+        high = max(group["right"] + 0.1, group["centres"][-1] + 0.185)
+        if npc and low - npc[-1][1] < 0.3:
+            npc[-1][1] = high
+        else:
+            npc.append([low, high])
+    for low, high in npc:
+        d.box("npc", low, y1 + 0.34, high, y1 + 0.71)
+
+    # IMPLANTS, WELL AND TAP
+    implant, tap_implant = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
+    d.box(implant, x0 - 0.125, y0 - 0.125, x_end + 0.125, y1 + 0.125)
+    if lvt:
+        d.box("lvtn", x0 - 0.18, y0 - 0.31, x_end + 0.18, y1 + 0.31)
+    y_bottom = bus_low
+    y_top = y1 + 1.0 + len(top) * BUS_PITCH
+    if tap:
+        # a second tap above the gate buses keeps every diffusion within the latch-up distance
+        ta, tb = tap_span or (xa, xb)
+        result["tap"] = tap_strip(d, ta, tb, tap_low, tap_implant)
+        result["top_tap"] = [tap_strip(d, left, right, y_top, tap_implant)
+                             for left, right in top_spans or [(x0, x_end)]]
+        y_bottom = tap_low
+        y_top += 0.93
+    if kind == "p":
+        ta, tb = tap_span or (xa, xb)
+        d.box("nwell", min(ta, x0) - 0.6, y_bottom - 0.6, max(tb, x_end) + 0.6, y_top + 0.6)
+    result["box"] = (min(xa, x0), y_bottom, max(xb, x_end), y_top)
+    result["span"], result["tap_span"] = (xa, xb), tap_span or (xa, xb)
+    result["top_spans"] = top_spans or [(x0, x_end)]
+    return result
+
+
+def tap_strip(d, xa, xb, low, implant):
+    """Substrate or well tap from low, 0.53 um high, with its met1 line; returns the line."""
+    high = low + 0.53
+    d.box("tap", xa, low, xb, high)
+    d.cuts("licon", xa + 0.12, low + 0.18, xb - 0.12, high - 0.18)
+    d.box("li", xa, low + 0.1, xb, high - 0.1)
+    d.cuts("mcon", xa + 0.12, low + 0.18, xb - 0.12, high - 0.18)
+    d.box("met1", xa, low + 0.1, xb, high - 0.1)
+    d.box(implant, xa - 0.125, low - 0.125, xb + 0.125, high + 0.125)
+    return (low + 0.1, high - 0.1)
+
+
+def mim_unit(d, x, y, size, tab):
+    """A cap_mim_m3_1 unit with its lower left corner at (x, y); the bottom plate grows a tab on
+    one side (north or south) for its via3 landing. Returns the tab rectangle."""
+    d.box("capm", x, y, x + size, y + size)
+    grow = 0.14 + 0.14 + 0.2 + 0.09
+    south = grow if tab == "south" else 0.14
+    north = grow if tab == "north" else 0.14
+    d.box("met3", x - 0.14, y - south, x + size + 0.14, y + size + north)
+    if tab == "south":
+        return (x - 0.14, y - grow, x + size + 0.14, y - 0.14)
+    return (x - 0.14, y + size + 0.14, x + size + 0.14, y + size + grow)
+
+
+def trunk(d, x, buses=(), taps=(), width=0.5, reach=()):
+    """A met3 line at x joining met2 buses and met1 tap lines, each given as (low, high), and
+    running on without a via into the met3 pads given by reach."""
+    spans = list(buses) + list(taps) + list(reach)
+    d.box("met3", x - width / 2, min(low for low, _ in spans) - 0.1, x + width / 2,
+          max(high for _, high in spans) + 0.1)
+    for low, high in buses:
+        d.via("met2", "met3", x - width / 2, low, x + width / 2, high)
+    for low, high in taps:
+        d.via("met1", "met3", x - width / 2, low - 0.1, x + width / 2, high + 0.1)
+
+
+def below(bottom_count):
+    return bottom_count + 1.03
+
+
+def above(width, top_count):
+    return width + 1.0 + top_count + 0.93
+
+
+def fingers(pattern, kinds, source, dummy=True):
+    """Strip and gate nets of two-finger units that share their outer strips (source, gate, drain,
+    gate, source ...), one unit per letter of pattern; a dummy at each end when asked."""
+    nets = [source]
+    if dummy:
+        nets += [source, source]
+    for letter in pattern:
+        gate, drain = kinds[letter]
+        nets += [gate, drain, gate, source]
+    if dummy:
+        nets += [source, source]
+    return nets
+
+
+def islands(pattern, kinds, count, dummy):
+    """One island per letter of pattern, each of count fingers with the drain between gates."""
+    result = [[dummy, dummy, dummy]]
+    for letter in pattern:
+        gate, source, drain = kinds[letter]
+        nets = [source]
+        for index in range(count):
+            nets += [gate, drain if index % 2 == 0 else source]
+        result.append(nets)
+    result.append([dummy, dummy, dummy])
+    return result
+
+
+def row_length(row, l):
+    length = 0.0
+    for island in row:
+        if isinstance(island, (int, float)):
+            length += island
+            continue
+        nets = island[1] if isinstance(island, tuple) else island
+        length += (len(nets) + 1) // 2 * SD + len(nets) // 2 * l + ISLAND_GAP
+    return length - ISLAND_GAP
+
+
+# OTA
+# Fingers per device, from circuits/ota.spice: each size there is the sum of the fingers here.
+PAIR = {"A": ("sump", "foldp"), "B": ("sumn", "foldn")}
+TAIL_W, PAIR_W, SOURCE_W, CASCODE_P_W, CASCODE_N_W, SINK_W = 10.0, 12.5, 12.5, 18.75, 11.25, 18.0
+LVT_GAP = 1.2        # standard-threshold diffusion to an lvtn edge, with margin
+BAND_GAP = 0.6
+
+
+def ota(d, xc, y_top):
+    """Folded-cascode OTA in five bands, top to bottom: tail and pair (ABBA), sources and pair
+    (BAAB), PMOS cascodes, NMOS cascodes, sinks. Returns the buses the rest of the cell joins."""
+    xa, xb = xc - 39.0, xc + 39.0
+    info = {"span": (xa, xb)}
+    y = y_top
+
+    # TAIL AND PAIR, ABBA
+    tail = fingers("TTTTTT", {"T": ("vbp", "tail")}, "vdd")
+    pair = fingers("ABBA", PAIR, "tail")
+    pair_length = row_length([pair], 1.0)
+    side = row_length([tail], 1.0)
+    px0 = xc - pair_length / 2
+    left0 = px0 - LVT_GAP - side
+    gap = 2 * LVT_GAP + pair_length - ISLAND_GAP
+    y0 = y - above(PAIR_W, 2)
+    segments = [(xa, left0 + side), (xc + pair_length / 2 + LVT_GAP, xb)]
+    bottom = ["tail", "foldp", "foldn"]
+    info["p1"] = fet_row(d, left0, y0, "p", TAIL_W, 1.0, [tail, gap, tail], bottom=bottom,
+                         top=["vbp"], rail="vdd", tie="vdd", span=(xa, xb), top_spans=segments)
+    info["pair_a"] = fet_row(d, px0, y0, "p", PAIR_W, 1.0, [pair], bottom=bottom,
+                             top=["sump", "sumn"], lvt=True, tie="tail", span=(xa, xb))
+    y = y0 - below(len(bottom)) - BAND_GAP
+
+    # SOURCES AND PAIR, BAAB
+    sources = {"A": ("vbp", "srcp"), "B": ("vbp", "srcn")}
+    y0 = y - above(PAIR_W, 2)
+    bottom = ["srcp", "srcn", "tail", "foldp", "foldn", "vbp"]
+    info["p2"] = fet_row(d, left0, y0, "p", SOURCE_W, 1.0,
+                         [fingers("ABBAAB", sources, "vdd"), gap, fingers("BAABBA", sources, "vdd")],
+                         bottom=bottom, top=["vbp"], rail="vdd", tie="vdd", span=(xa, xb),
+                         top_spans=segments)
+    info["pair_b"] = fet_row(d, px0, y0, "p", PAIR_W, 1.0, [fingers("BAAB", PAIR, "tail")],
+                             bottom=bottom, top=["sump", "sumn"], lvt=True, tie="tail", span=(xa, xb))
+    y = y0 - below(len(bottom)) - BAND_GAP
+
+    # PMOS CASCODES
+    row = islands("ABBAABBAABBA", {"A": ("vbpc", "srcp", "voutp"), "B": ("vbpc", "srcn", "voutn")},
+                  4, "vdd")
+    y0 = y - above(CASCODE_P_W, 1)
+    bottom = ["srcp", "srcn", "voutp", "voutn"]
+    info["p3"] = fet_row(d, xc - row_length(row, 0.5) / 2, y0, "p", CASCODE_P_W, 0.5, row,
+                         bottom=bottom, top=["vbpc"], rail="vdd", tie="vdd", span=(xa, xb),
+                         top_spans=[(xa, xb)])
+    y = y0 - below(len(bottom)) - BAND_GAP
+
+    # NMOS CASCODES
+    row = islands("ABBAABBA", {"A": ("vbnc", "foldp", "voutp"), "B": ("vbnc", "foldn", "voutn")},
+                  2, "vss")
+    y0 = y - above(CASCODE_N_W, 1)
+    bottom = ["foldp", "foldn", "voutp", "voutn"]
+    info["n1"] = fet_row(d, xc - row_length(row, 1.0) / 2, y0, "n", CASCODE_N_W, 1.0, row,
+                         bottom=bottom, top=["vbnc"], rail="vss", tie="vss", span=(xa, xb),
+                         top_spans=[(xa, xb)])
+    y = y0 - below(len(bottom)) - BAND_GAP
+
+    # SINKS
+    sinks = fingers("ABCABDDBACBA", {"A": ("vbn", "foldp"), "B": ("vbn", "foldn"),
+                                     "C": ("vcmfb", "foldp"), "D": ("vcmfb", "foldn")}, "vss")
+    y0 = y - above(SINK_W, 2)
+    info["n2"] = fet_row(d, xc - row_length([sinks], 2.0) / 2, y0, "n", SINK_W, 2.0, [sinks],
+                         bottom=["foldp", "foldn"], top=["vbn", "vcmfb"], rail="vss", tie="vss",
+                         span=(xa, xb), top_spans=[(xa, xb + 1.3)])
+    info["bottom"] = y0 - below(2)
+
+    # TRUNKS
+    p1, p2, p3, n1, n2 = (info[key] for key in ("p1", "p2", "p3", "n1", "n2"))
+    left = {net: xa + 0.5 + index for index, net in enumerate(["vss", "vdd", "tail", "srcp", "foldp", "voutp"])}
+    right = {net: xb - 0.5 - index for index, net in enumerate(["vss", "vdd", "tail", "srcn", "foldn", "voutn"])}
+    info["trunks"] = {"left": left, "right": right}
+    trunk(d, left["vss"], taps=[n1["tap"], n1["top_tap"][0], n2["tap"], n2["top_tap"][0]])
+    trunk(d, right["vss"], taps=[n1["tap"], n1["top_tap"][0], n2["tap"], n2["top_tap"][0]])
+    for side_trunks in (left, right):
+        trunk(d, side_trunks["tail"], buses=[p1["bottom"]["tail"], p2["bottom"]["tail"]])
+    trunk(d, left["vdd"], taps=[p1["tap"], p1["top_tap"][0], p2["tap"], p2["top_tap"][0],
+                                p3["tap"], p3["top_tap"][0]])
+    trunk(d, right["vdd"], taps=[p1["tap"], p1["top_tap"][1], p2["tap"], p2["top_tap"][1], p3["tap"]])
+    for x in (xc - 5.0, xc + 5.0):
+        trunk(d, x, taps=[p1["tap"], info["pair_a"]["top_tap"][0], p2["tap"], info["pair_b"]["top_tap"][0]])
+    for half in "pn":
+        trunks = left if half == "p" else right
+        trunk(d, trunks["src" + half], buses=[p2["bottom"]["src" + half], p3["bottom"]["src" + half]])
+        trunk(d, trunks["fold" + half], buses=[p1["bottom"]["fold" + half], p2["bottom"]["fold" + half],
+                                              n1["bottom"]["fold" + half], n2["bottom"]["fold" + half]])
+        trunk(d, trunks["vout" + half], buses=[p3["bottom"]["vout" + half], n1["bottom"]["vout" + half]])
+    for x in (segments[0][0] + 10.0, segments[1][0] + 10.0):
+        trunk(d, x, buses=[p1["top"]["vbp"], p2["top"]["vbp"], p2["bottom"]["vbp"]])
+    for net in ("sump", "sumn"):
+        x = xc - 0.75 if net == "sump" else xc + 0.75
+        trunk(d, x, buses=[info["pair_a"]["top"][net], info["pair_b"]["top"][net]])
+    return info
+
+
+# CAPACITOR ARRAY
+UNIT = 15.66         # 0.5 pF cap_mim_m3_1 unit
+TAB = 0.14 + 0.14 + 0.2 + 0.09
+PITCH_X = UNIT + 0.28 + 1.2
+PITCH_Y = UNIT + 0.14 + TAB + 1.2
+STRIPE, STRIPE_GAP = 2.4, 0.9
+# Three active columns between dummy columns: Ci units on both sides of a column of Cs units,
+# p rows outside the n rows, so every group shares the array's centre and the halves mirror about
+# its centre lines. The bottom-plate (left) lines of Cs then run only over Cs units and dummies,
+# never over an integrating unit whose top plate is a summing node. In a Ci column each output
+# line crosses two units of each half, so its coupling to the two summing nodes is equal, and a
+# grounded line keeps the summing-node lines away from the output and input lines.
+COLUMNS = ["dummy", "ci", "cs", "ci", "dummy"]
+ROWS = ["dummy", "p", "n", "n", "p", "dummy"]
+STRIPES = {
+    "ci": ["voutp", "voutn", "vss", "sump", "sumn"],
+    "cs": ["vss", "leftp", "leftn", "rightp", "rightn"],
+}
+
+
+def plates(column, row):
+    """Top and bottom plate nets of a unit."""
+    if column == "dummy" or row == "dummy":
+        return "vss", "vss"
+    if column == "ci":
+        return "sum" + row, "vout" + row
+    return "right" + row, "left" + row
+
+
+def capacitor_array(d, x0, y0, north, south, extend=0.0):
+    """The 5 x 6 unit array from its lower left plate corner. south lists the met2 buses below it
+    (nearest first); north lists lines above it as (net, layer, (low, high), (left, right)). Each
+    stripe lands on its own south bus and on every north line of its net that spans it."""
+    width = len(COLUMNS) * PITCH_X - 1.2
+    top = y0 + len(ROWS) * PITCH_Y - 1.2
+    buses = {"south": {}, "stripes": []}
+    for index, net in enumerate(south):
+        high = y0 - 1.6 - index * BUS_PITCH
+        buses["south"].setdefault(net, (high - BUS_WIDTH, high))
+        buses.setdefault("south_list", []).append((net, (high - BUS_WIDTH, high)))
+        d.box("met2", x0, high - BUS_WIDTH, x0 + width + extend, high)
+    middle = len(COLUMNS) // 2
+    for column, kind in enumerate(COLUMNS):
+        cx = x0 + 0.14 + column * PITCH_X
+        if kind == "dummy":
+            stripes = {"vss": (cx + UNIT / 2 - STRIPE - 0.45, cx + UNIT / 2 - 0.45),
+                       "vdd": (cx + UNIT / 2 + 0.45, cx + UNIT / 2 + STRIPE + 0.45)}
+        else:
+            order = STRIPES[kind] if column <= middle else STRIPES[kind][::-1]
+            if kind == "cs":
+                order = STRIPES[kind]
+            stripes = {net: (cx + 0.03 + index * (STRIPE + STRIPE_GAP),
+                             cx + 0.03 + index * (STRIPE + STRIPE_GAP) + STRIPE)
+                       for index, net in enumerate(order)}
+        buses["stripes"] += [(net, left, right) for net, (left, right) in stripes.items()]
+        for row, half in enumerate(ROWS):
+            cy = y0 + TAB + row * PITCH_Y
+            tab = mim_unit(d, cx, cy, UNIT, "south")
+            top_net, bottom_net = plates(kind, half)
+            left, right = stripes[top_net]
+            d.cuts("via3", max(left + 0.1, cx + 0.16), cy + 0.3, min(right - 0.1, cx + UNIT - 0.16),
+                   cy + UNIT - 0.3)
+            left, right = stripes[bottom_net]
+            d.cuts("via3", left + 0.1, tab[1] + 0.09, right - 0.1, tab[3] - 0.14)
+        for net, (left, right) in stripes.items():
+            ends = [("met2", buses["south"][net])] if net in buses["south"] else []
+            ends += [(layer, (low, high)) for name, layer, (low, high), (start, stop) in north
+                     if name == net and start <= left and right <= stop]
+            low = min([y0 - 0.6] + [end[0] for _, end in ends])
+            high = max([top + 0.6] + [end[1] for _, end in ends])
+            d.box("met4", left, low, right, high)
+            for layer, end in ends:
+                margin = 0.1 if layer == "met1" else 0.0
+                d.via(layer, "met4", left, end[0] - margin, right, end[1] + margin)
+    buses["box"] = (x0, y0, x0 + width, top)
+    return buses
+
+
+def mirrored(left):
+    """The p-side islands followed by their n-side mirror image."""
+    swap = lambda net: net[:-1] + "n" if net[-1] == "p" and net[:-1] in MIRRORED else net
+    return left + [[swap(net) for net in island[::-1]] if isinstance(island, list)
+                   else (island[0], [swap(net) for net in island[1][::-1]]) for island in left[::-1]]
+
+
+MIRRORED = {"sum", "right", "left", "vin", "vout", "crbot", "crtop"}
+
+
+def network(d, x0, y0, right_start, right_stop):
+    """Transfer gates and right-plate switches side by side, diffusion bottoms at y0: LVT PMOS
+    and NMOS transfer gates from x0 sharing their input and plate buses, then the NMOS
+    right-plate switches with their own buses over right_start to right_stop."""
+    right_plate = mirrored([(0.42, ["vcmi", "rsti", "sump"]),
+                            ["vcmi", "p1a", "rightp", "p2a", "sump", "p2a", "rightp"]])
+    transfer_n = mirrored([["vrefn", "p2n", "leftp", "p2n", "vrefn"], ["vrefp", "p2p", "leftp", "p2p", "vrefp"],
+                           ["vinp", "p1", "leftp", "p1", "vinp"]])
+    transfer_p = mirrored([(7.0, ["vrefn", "p2nb", "leftp", "p2nb", "vrefn"]),
+                           (7.0, ["vrefp", "p2pb", "leftp", "p2pb", "vrefp"]),
+                           (7.5, ["vinp", "p1b", "leftp", "p1b", "vinp"])])
+    # the n-side reference gates take the other reference
+    for row in (transfer_n, transfer_p):
+        for index in range(len(row) // 2, len(row)):
+            island = row[index]
+            nets = island[1] if isinstance(island, tuple) else island
+            swapped = [{"vrefp": "vrefn", "vrefn": "vrefp"}.get(net, net) for net in nets]
+            row[index] = (island[0], swapped) if isinstance(island, tuple) else swapped
+
+    rows = {}
+    bottom = ["leftp", "leftn", "vinp", "vinn", "vrefp", "vrefn"]
+    p_length, n_length = row_length(transfer_p, 0.35), row_length(transfer_n, 0.15)
+    p_span = (x0, x0 + 2.0 + p_length + 2.0)
+    n_span = (p_span[1] + 1.5, max(p_span[1] + 1.5 + 2.0 + n_length + 2.0, right_start - 0.6))
+    span = (x0, n_span[1])
+    rows["transfer_p"] = fet_row(d, p_span[0] + 2.0, y0, "p", 7.5, 0.35, transfer_p, bottom=bottom,
+                                 lvt=True, span=span, top_spans=[p_span], tap_span=p_span)
+    rows["transfer_n"] = fet_row(d, n_span[0] + 2.0, y0, "n", 4.0, 0.15, transfer_n, bottom=bottom,
+                                 lvt=True, span=span, top_spans=[n_span], tap_span=n_span)
+    length = row_length(right_plate, 0.15)
+    rows["right_plate"] = fet_row(d, (right_start + right_stop - length) / 2, y0, "n", 2.0, 0.15,
+                                  right_plate, bottom=["sump", "sumn", "rightp", "rightn", "vcmi"],
+                                  span=(right_start, right_stop), top_spans=[(right_start, right_stop)])
+    rows["span"] = (x0, right_stop)
+    rows["p_span"], rows["n_span"] = p_span, n_span
+    return rows
+
+
+# CMFB
+SENSE, REFRESH = 6.92, 4.9     # cap_mim_m3_1 sides of Cc (0.1 pF) and Cr (50 fF)
+
+
+def small_cap(d, x, y, size, top_x):
+    """A CMFB capacitor with its top plate on a met4 patch and its bottom plate brought out on a
+    met4 line along its west side. Returns the two met4 lines' x ranges (top, bottom)."""
+    tab = mim_unit(d, x, y, size, "south")
+    d.cuts("via3", x + 0.3, y + 0.3, x + size - 0.3, y + size - 0.3)
+    d.box("met4", x + 0.2, y + 0.2, x + size - 0.2, y + size - 0.2)
+    d.cuts("via3", x + 0.1, tab[1] + 0.09, x + 0.9, tab[3] - 0.14)
+    d.box("met4", x - 0.7, tab[1] + 0.025, x + 0.965, tab[3] - 0.075)
+    return (top_x - 0.3, top_x + 0.3), (x - 0.7, x - 0.3)
+
+
+def cmfb(d, xa, xb, y0):
+    """Capacitors at the bottom, then the NMOS refresh switches (vcmfb side), the LVT NMOS and
+    LVT PMOS output-side switches with the output reset gates. Returns the rows and strap ends."""
+    rows = {}
+    x = xa + 3.0
+    caps = {}
+    for name, size in (("crp", REFRESH), ("ccp", SENSE), ("ccn", SENSE), ("crn", REFRESH)):
+        caps[name] = (x, size)
+        x += size + 0.28 + 1.2
+    cap_top = y0 + TAB + SENSE + 0.14
+    straps = {}
+    for name, (x, size) in caps.items():
+        top_net = "vcmfb" if name.startswith("cc") else "crtop" + name[-1]
+        bottom_net = "vout" + name[-1] if name.startswith("cc") else "crbot" + name[-1]
+        top_x = x + size / 2
+        straps[name] = (top_net, bottom_net) + small_cap(d, x, y0 + TAB, size, top_x)
+
+    # SWITCHES
+    tap_span = (xa + 2.5, xb)
+    y = cap_top + 2.0
+    refresh = mirrored([(0.42, ["vbcm", "p2", "crtopp", "p1", "vcmfb"])]) + [(0.42, ["vcmfb", "rsti", "vbcm"])]
+    bottom = ["vbcm", "crtopp", "vcmfb", "crtopn"]
+    start = y + below(len(bottom))
+    rows["refresh"] = fet_row(d, xa + 6.0, start, "n", 0.42, 0.15, refresh, bottom=bottom,
+                              span=(xa, xb), top_spans=[tap_span], tap_span=tap_span)
+    y = rows["refresh"]["box"][3] + BAND_GAP + 1.0
+    outputs_n = mirrored([["voutp", "p1", "crbotp", "p2", "vcmo", "rsti", "voutp", "rsti", "vcmo"]])
+    bottom = ["voutp", "voutn", "crbotp", "crbotn", "vcmo"]
+    start = y + below(len(bottom))
+    rows["outputs_n"] = fet_row(d, xa + 6.0, start, "n", 1.0, 0.15, outputs_n, bottom=bottom, lvt=True,
+                                span=(xa + 1.5, xb), top_spans=[tap_span], tap_span=tap_span)
+    y = rows["outputs_n"]["box"][3] + BAND_GAP + 1.5
+    outputs_p = [[{"p1": "p1b", "p2": "p2b", "rsti": "rstib"}.get(net, net) for net in island]
+                 for island in outputs_n]
+    start = y + below(len(bottom))
+    rows["outputs_p"] = fet_row(d, xa + 6.0, start, "p", 2.0, 0.35, outputs_p, bottom=bottom, lvt=True,
+                                span=(xa + 1.5, xb), top_spans=[tap_span], tap_span=tap_span)
+    rows["top"] = rows["outputs_p"]["box"][3]
+
+    # CAPACITOR STRAPS
+    for name, (top_net, bottom_net, top_strap, bottom_strap) in straps.items():
+        for net, (left, right), low in ((top_net, top_strap, y0 + TAB + 0.3),
+                                        (bottom_net, bottom_strap, y0 + 0.025)):
+            row = "refresh" if net in rows["refresh"]["bottom"] else "outputs_n"
+            bus = rows[row]["bottom"][net]
+            d.box("met4", left, low, right, bus[1])
+            d.via("met2", "met4", left, bus[0], right, bus[1])
+    rows["straps"] = [x for _, _, top_strap, bottom_strap in straps.values() for x in (top_strap, bottom_strap)]
+    return rows
+
+
+# INTEGRATOR
+# the summing-node buses lie between two grounded buses
+SOUTH = ["voutp", "voutn", "vdd", "vss", "sump", "sumn", "vss"]
+SHARED_CLOCKS = ["p1", "p1b", "rsti"]
+# clock lines down to the CMFB, clear of the capacitor straps' pads
+CMFB_CLOCKS = {"p1": 99.5, "p2": 100.5, "rsti": 101.5, "p1b": 102.5, "p2b": 103.5, "rstib": 105.5}
+EAST = 108.0
+
+
+def integrator(d):
+    """OTA at the bottom left, CMFB beside it, the capacitor array above both and the switch
+    network above the array, with every port labelled on metal."""
+    label = d.label
+    ota_info = ota(d, 39.0, 0.0)
+    xa, xb = ota_info["span"]
+
+    # CAPACITOR ARRAY AND SWITCH NETWORK
+    # The array's stripes run up into the network and land on its buses and taps directly.
+    y0 = 0.8 + 1.6 + len(SOUTH) * BUS_PITCH
+    array_top = y0 + len(ROWS) * PITCH_Y - 1.2
+    sw = network(d, 0.0, array_top + 2.0 + below(6), 44.2, 70.0)
+    tp, tn, rp = sw["transfer_p"], sw["transfer_n"], sw["right_plate"]
+    north = []
+    for row, rail in ((tp, "vdd"), (tn, "vss"), (rp, "vss")):
+        north += [(net, "met2", bus, row["span"]) for net, bus in row["bottom"].items()]
+        north.append((rail, "met1", row["tap"], row["tap_span"]))
+        north += [(rail, "met1", line, span) for line, span in zip(row["top_tap"], row["top_spans"])]
+    array = capacitor_array(d, 0.0, y0, north, SOUTH, extend=6.5)
+    south = array["south"]
+    shields = [bus for net, bus in array["south_list"] if net == "vss"]
+
+    # CMFB
+    cm = cmfb(d, 78.6, EAST, ota_info["bottom"] + 0.5)
+    rows = [cm["refresh"], cm["outputs_n"], cm["outputs_p"]]
+
+    # OTA TO ARRAY AND CMFB
+    left, right = ota_info["trunks"]["left"], ota_info["trunks"]["right"]
+    p1, p2, p3, n1, n2 = (ota_info[key] for key in ("p1", "p2", "p3", "n1", "n2"))
+    # A line up to a south bus crosses the pads where the stripes land on the buses below it, so
+    # it rises clear of other nets' stripes or under a stripe of its own net, whose pad it joins.
+    def rise(x, net, buses=(), taps=()):
+        own = [bus for name, bus in array["south_list"] if name == net]
+        under = any(name == net and left - 0.25 <= x <= right + 0.25
+                    for name, left, right in array["stripes"])
+        if under:
+            trunk(d, x, buses=buses, taps=taps, reach=own)
+        else:
+            trunk(d, x, buses=list(buses) + own, taps=taps)
+
+    rise(left["vss"], "vss", taps=[n1["tap"]])
+    rise(left["vdd"], "vdd", taps=[p1["tap"]])
+    rise(18.5, "voutp", buses=[p3["bottom"]["voutp"]])
+    rise(21.8, "voutn", buses=[p3["bottom"]["voutn"]])
+    pair_a, pair_b = ota_info["pair_a"], ota_info["pair_b"]
+    for net, x in (("sump", 38.25), ("sumn", 39.75)):
+        trunk(d, x, buses=[south[net], pair_a["top"][net], pair_b["top"][net]])
+    shield_low = pair_b["top"]["sump"][0]
+    for x in (36.75, 41.25):
+        trunk(d, x, buses=[shields[-1]])
+        d.box("met3", x - 0.25, shield_low, x + 0.25, shields[-1][1])
+    d.box("met4", 36.5, shield_low, 41.5, shields[-1][0] - 0.4)
+    for x in (36.75, 41.25):
+        d.via("met3", "met4", x - 0.25, shield_low + 1.0, x + 0.25, shield_low + 2.0)
+    trunk(d, 79.0, buses=[n2["top"]["vcmfb"], cm["refresh"]["bottom"]["vcmfb"]])
+    # The CMFB lines rise between the pads of the capacitor straps; voutp rises over the pad
+    # where the Ccp bottom strap lands.
+    trunk(d, 87.68, buses=[south["voutp"], cm["outputs_p"]["bottom"]["voutp"]],
+          reach=[cm["outputs_n"]["bottom"]["voutp"]])
+    trunk(d, 86.5, buses=[south["voutn"], cm["outputs_n"]["bottom"]["voutn"], cm["outputs_p"]["bottom"]["voutn"]])
+    for net, x in (("crbotp", 83.0), ("crbotn", 93.0), ("vcmo", 98.0)):
+        trunk(d, x, buses=[cm["outputs_n"]["bottom"][net], cm["outputs_p"]["bottom"][net]])
+    trunk(d, 89.5, buses=[south["vss"]], taps=[cm["refresh"]["tap"], cm["refresh"]["top_tap"][0],
+                                               cm["outputs_n"]["tap"], cm["outputs_n"]["top_tap"][0]])
+    trunk(d, 90.5, buses=[south["vdd"]], taps=[cm["outputs_p"]["tap"], cm["outputs_p"]["top_tap"][0]])
+
+    # CLOCK LINES
+    top = max(row["box"][3] for row in (tp, tn, rp)) + 0.8
+    clock_bus = {}
+    for index, net in enumerate(SHARED_CLOCKS):
+        low = top + index * BUS_PITCH
+        clock_bus[net] = (low, low + BUS_WIDTH)
+        d.box("met2", 0.0, low, EAST, low + BUS_WIDTH)
+        label("met2", 0.3, low + BUS_WIDTH / 2, net)
+    edge = top + len(SHARED_CLOCKS) * BUS_PITCH + 0.8
+    for row in (tp, tn, rp):
+        # clear of the rail stripes that land on the row's top tap
+        blocked = [(left - 0.6, right + 0.6) for net, left, right in array["stripes"]
+                   if net in ("vss", "vdd")]
+        x = row["x"][0] + 0.3
+        for net, bus in row["top"].items():
+            while any(low < x < high for low, high in blocked):
+                x += 0.2
+            blocked.append((x - 1.0, x + 1.0))
+            if net in clock_bus:
+                trunk(d, x, buses=[bus, clock_bus[net]])
+            else:
+                trunk(d, x, buses=[bus, (edge - 0.6, edge)])
+                label("met3", x, edge - 0.3, net)
+    for net, x in CMFB_CLOCKS.items():
+        buses = [row["top"][net] for row in rows if net in row["top"]]
+        if net in clock_bus:
+            trunk(d, x, buses=buses + [clock_bus[net]])
+        else:
+            trunk(d, x, buses=buses + [(edge - 0.6, edge)])
+            label("met3", x, edge - 0.3, net)
+
+    # PORT LABELS
+    for net in ("vinp", "vinn", "vrefp", "vrefn"):
+        label("met2", 0.3, sum(tp["bottom"][net]) / 2, net)
+    label("met2", rp["box"][0] + 0.3, sum(rp["bottom"]["vcmi"]) / 2, "vcmi")
+    label("met1", 0.3, sum(tp["tap"]) / 2, "vdd")
+    label("met1", tn["tap_span"][0] + 0.3, sum(tn["tap"]) / 2, "vss")
+    for net in ("voutp", "voutn", "sump", "sumn"):
+        label("met2", 0.3, sum(south[net]) / 2, net)
+    label("met2", xa + 0.3, sum(p1["top"]["vbp"]) / 2, "vbp")
+    label("met2", xa + 0.3, sum(p3["top"]["vbpc"]) / 2, "vbpc")
+    label("met2", xa + 0.3, sum(n1["top"]["vbnc"]) / 2, "vbnc")
+    label("met2", xa + 0.3, sum(n2["top"]["vbn"]) / 2, "vbn")
+    label("met2", xa + 0.3, sum(n2["top"]["vcmfb"]) / 2, "vcmfb")
+    label("met2", EAST - 0.3, sum(cm["refresh"]["bottom"]["vbcm"]) / 2, "vbcm")
+    label("met2", EAST - 0.3, sum(cm["outputs_p"]["bottom"]["vcmo"]) / 2, "vcmo")
+    return {"box": (0.0, ota_info["bottom"], EAST, edge)}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds", help="GDS file to write")
+    parser.add_argument("--png", help="also render the layout to this PNG")
+    parser.add_argument("--cell", default="ankercharge_integrator")
+    args = parser.parse_args()
+    d = Drawing(args.cell)
+    integrator(d)
+    os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
+    d.layout.write(args.gds)
+    if args.png:
+        render(args.gds, args.png)
+
+
+def render(gds, png):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds)
+    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                       "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 900, 1600)
+
+
+if __name__ == "__main__":
+    main()
