@@ -133,26 +133,16 @@ modelled as their drawn fingers), from the ``signoff run`` of 2026-12-25 on the 
      - φ1 as read (uVrms)
      - 2kT/Cs (uVrms)
      - input_uvrms
-   * - tt
-     - 152.0
-     - 79.5
-     - 91.0
-     - 177.2
-   * - ss_cold
-     - 133.2
-     - 71.3
-     - 81.8
-     - 156.3
    * - ss_hot
-     - 154.9
+     - 167.4
      - 83.6
      - 93.6
-     - 181.0
+     - 191.8
    * - ff_hot
-     - 180.2
+     - 193.6
      - 91.0
      - 106.1
-     - 209.1
+     - 220.8
 
 The first estimate referred the output noise through Ci/Cs
    The first noise bench integrated the φ2 output noise and multiplied it by Ci/Cs = 2. It
@@ -370,8 +360,8 @@ The two halves of the tail shared no bias line
 Schematic devices did not model the drawn fingers
    A 450 um PMOS cascode drawn as 24 fingers of 18.75 um carries about 5 % more current than
    the single 450 um device of the schematic, because the PDK's models are binned by finger
-   width. The extracted core then drew 348 uA instead of 329 uA at tt, and its output common
-   mode settled about 14 mV above vcmo, which the startup row would miss. Every drawn device
+   width. The extracted core drew 348 uA at tt where the schematic predicted 329 uA, and its
+   output common mode settled about 14 mV above vcmo, which the startup row would miss. Every drawn device
    of more than one finger now carries nf in its schematic (ignored by LVS), so the schematic
    and the extraction bin alike. With the OTA modelled that way, the vcmfb that balances the
    OTA in the loop bench's operating point lay 10 to 14 mV above vbcm over the four corners

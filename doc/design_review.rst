@@ -24,7 +24,7 @@ held, the fix now in the design, and the run or test that covers it. Figures are
        headroom.
      - serious
      - LVT transfer gates sized from an Ron sweep (input n 8 um and p 15 um), LVT input pair.
-     - ron bench, own rows input_gate_ron (1.78 kΩ at ss_cold, limit 2 kΩ) and
+     - ron bench, own rows input_gate_ron (1.84 kΩ at ss_cold, limit 2 kΩ) and
        reference_gate_ron (0.31 kΩ, limit 1 kΩ); charge_error at ss_cold. Met.
    * - R2
      - In reset the OTA runs open loop and the output rests hundreds of offsets away from
@@ -32,8 +32,8 @@ held, the fix now in the design, and the run or test that covers it. Figures are
      - serious
      - LVT output reset gates (n 2 um, p 4 um) and a bench bit decided from the transistor
        output during φ1.
-     - ron bench, own row output_reset_ron (4.12 kΩ at ss_cold, limit 5 kΩ); own row
-       output_swing on the transfer run (0.549 V, limit 0.6 V); mismatch row. Met.
+     - ron bench, own row output_reset_ron (4.59 kΩ at ss_cold, limit 5 kΩ); own row
+       output_swing on the transfer run (0.547 V, limit 0.6 V); mismatch row. Met.
    * - R3
      - A bit registered on the rising clock edge changes d while the reference gates are
        still switching, and adds a cycle of loop delay.
@@ -49,9 +49,9 @@ held, the fix now in the design, and the run or test that covers it. Figures are
      - serious
      - 70 dB design target over ±0.3 V per side at the slow corners; the 60 dB row is
        unchanged.
-     - ota_dc at every corner (63.2 dB worst, at ss_hot). The 70 dB target is not reached
-       (68 to 69 dB at the centre of the range), but charge_error, which the target serves, is
-       0.014 % at worst. The model term waits for the model.
+     - ota_dc at every corner (62.9 dB worst, at ss_hot). The 70 dB target is not reached
+       (68 to 69 dB at the centre of the range on the first cut), but charge_error, which the
+       target serves, is 0.016 % at worst on the extracted core. The model term waits for the model.
    * - R5
      - Each half moves half the charge, so a fit of one half reports a 50 % gain error.
      - serious
@@ -64,7 +64,7 @@ held, the fix now in the design, and the run or test that covers it. Figures are
      - serious
      - Reset ties vcmfb to vbcm, and every bench starts in reset with clk high. Each bench runs
        ``optran 1 1 1 0 0 0`` before ``op`` so that a failed operating point is an error.
-     - Every bench log prints op_converged; startup row (4.30 us worst, at ff_hot, limit 5 us).
+     - Every bench log prints op_converged; startup row (3.70 us worst, at ss_hot, limit 5 us).
    * - R7
      - A 100-cycle staircase cut at 32 cycles covers a third of the input range and hides
        even-order error.
@@ -72,14 +72,14 @@ held, the fix now in the design, and the run or test that covers it. Figures are
      - The stimulus script alternates the sign of its levels so any run of 17 cycles or more
        spans ±0.6 V; bin/chargesum voids a run whose fitted ideal charges miss 90 % of full
        scale in either sign.
-     - mismatch row (0.0123 % worst of 20 samples); short-record test in
+     - mismatch row (0.0102 % worst of 20 samples); short-record test in
        tests/test_chargesum.py. Met and passing.
    * - R8
      - Slewing and linear settling together take 83 to 93 ns at ss_hot against 80 ns.
      - serious
      - Tail 120 uA, folding branches 75 uA, reference gate and summing switch below 1.2 kΩ
        together.
-     - settling row (61.2 ns at ss_hot, limit 80 ns). Met.
+     - settling row (67.6 ns at ss_hot on the extracted core, limit 80 ns). Met.
    * - R9
      - An inverted bit moves nothing, so the settling figure reads near zero.
      - moderate
@@ -97,14 +97,14 @@ held, the fix now in the design, and the run or test that covers it. Figures are
      - moderate
      - 8-cycle hold from a release at 1.5 us; until the controller exists the startup bench
        releases rst at 3.1 us itself.
-     - startup row (4.30 us worst). The run with the controller waits for the controller.
+     - startup row (3.70 us worst). The run with the controller waits for the controller.
    * - R12
      - kT/C and current-source noise together exceed the 180 uVrms stretch row.
      - moderate
      - None that keeps the headroom. The row is a stretch row and gates nothing.
-     - noise bench at ss_hot and ff_hot: 599 and 672 uVrms, well above the review's 173 to
-       213 uVrms estimate because the folding and CMFB sinks run at high gm. Unmet, printed,
-       and listed in signoff/pending.
+     - noise bench at ss_hot and ff_hot, repaired under R17: 192 and 221 uVrms on the
+       schematic. Three attempts at lower-gm sinks reached 181 and 209 uVrms at best but cut the
+       gain margin, so none was kept. Unmet, printed, and listed in signoff/pending.
    * - R13
      - The planned controller pulses rst after 32 equal bits, which erases Ci for any steady
        input above about 0.56 V in either sign, although such inputs are valid.
@@ -119,8 +119,9 @@ held, the fix now in the design, and the run or test that covers it. Figures are
      - serious
      - ota_dc now measures A(vout) out to ±1 V and prints gain_full_db. The model clip and
        a transistor transfer run that replays second-order bits are still to come.
-     - ota_dc: gain_full_db is 38.8 dB at ss_hot and 50.6 dB at tt, and at ff_hot the step to
-       −1 V reads negative. Still open and listed in signoff/pending.
+     - ota_dc: gain_full_db is 34.5 dB at ss_hot and 43.2 to 44.5 dB at the other corners, now
+       with a figure at ff_hot too. The replay and the clip are still open and listed in
+       signoff/pending.
    * - R15
      - Only leaf blocks are signoff cells, so the wires between the network's summing nodes
        and the OTA are never drawn, checked or extracted, and 2 fF of coupling to the input
@@ -128,13 +129,16 @@ held, the fix now in the design, and the run or test that covers it. Figures are
      - serious
      - OTA, CMFB and network are to be drawn as one wired cell with its own LVS netlist, and
        listed in an analog configuration that holds the extracted rows to the same limits.
-     - Not built yet (no layout), listed in signoff/pending.
+     - signoff/ankercharge_integrator.toml (DRC, LVS, extraction, phase margin 75.6 deg worst)
+       and the locked rows on the extracted core in signoff/ankercharge.toml. The extracted
+       transfer first showed 0.77 % at input steps from a Cs bottom-plate line over the Ci
+       units, which the array's arrangement now avoids (design notes, Layout). Met.
    * - R16
      - The CMFB phase margin could be measured in the hold state only, while the transfer
        state has a different load and Cr connection.
      - serious
      - pm_cm_deg is the worse of the φ1 and φ2 states, with Cr connected as in each state.
-     - loop bench (80.5 deg worst, at ss_cold, limit 50 deg). Fixed.
+     - loop bench on the extracted core (82.9 deg worst, at ss_cold, limit 50 deg). Fixed.
    * - R17
      - The noise bench referred the φ2 output noise through Ci/Cs, which overstates the OTA
        part about threefold (599 uVrms printed at ss_hot against about 194 uVrms).
@@ -190,4 +194,5 @@ held, the fix now in the design, and the run or test that covers it. Figures are
      - moderate
      - Clip at the 40 dB point or at the end of the sweep, repair the ff_hot sweep, and fail
        the model bench when the curve is incomplete.
-     - model bench at every corner. Not built yet, listed in signoff/pending.
+     - model bench at every corner. Not built yet, listed in signoff/pending. The ff_hot sweep
+       now gives a figure (43.2 dB on the schematic).

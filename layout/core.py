@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Draws ankercharge_integrator (OTA, CMFB and switch network in one cell) on SKY130."""
 import argparse
-import math
 import os
 
 import klayout.db as db
@@ -720,7 +718,8 @@ def integrator(d):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="Draws ankercharge_integrator (OTA, CMFB and network in one cell) on SKY130.")
     parser.add_argument("gds", help="GDS file to write")
     parser.add_argument("--png", help="also render the layout to this PNG")
     parser.add_argument("--cell", default="ankercharge_integrator")
@@ -741,7 +740,7 @@ def render(gds, png):
                                        "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 900, 1600)
+    view.save_image(png, 560, 1200)
 
 
 if __name__ == "__main__":
