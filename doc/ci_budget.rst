@@ -57,15 +57,18 @@ cycles from a supply ramp) follow. The planted fault in the models configuration
 clocks bench at four corners and costs about a minute.
 
 ``.ci/run`` prints the time of each configuration as it goes, so a later run can be compared
-with these figures.
+with these figures. Its run on a clean clone with an empty HOME (2026-12-25) printed 878 s for
+signoff/ankercharge.toml and 10 s for signoff/ankercharge_integrator.toml, and took 14 min
+53 s in all, 6,515 CPU seconds, including the package installation, the unit tests and the
+drawing of the core.
 
 Two cores
 ---------
 
-The load is about 7,750 CPU seconds, which spread over two cores gives about 65 minutes. The
+The load is 6,500 to 7,750 CPU seconds (the clean-clone CI run and the timed sign-off run), which spread over two cores gives 55 to 65 minutes. The
 longest single run (about 10 minutes) is short next to that, so the work divides almost evenly.
 With the package installation, the unit tests and the drawing of the core (under two minutes
-together) we expect CI to finish in about 70 minutes on 2 cores, inside the 120 minutes
+together) we expect CI to finish in about 60 to 70 minutes on 2 cores, inside the 120 minutes
 allowed. The 2-core figure is an estimate from the CPU time, because CI has not been run on a
 2-core machine.
 

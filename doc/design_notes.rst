@@ -376,3 +376,10 @@ The output common mode sat at the edge of its window at ff_hot
    7.0 um lowers the balance by about 2 mV, and the extracted startup bench then settles at
    1.0, 3.5, 3.7 and 0.9 us (tt, ss_cold, ss_hot, ff_hot), with the common mode over the last
    2 us between −3.1 and +7.4 mV of vcmo. 6.6 um pushed ss_hot to 5.0 us.
+
+The extracted gain error is ten times the schematic's
+   On the present core the transfer bench gives a gain error of 0.33 to 0.45 % on the
+   extraction (``signoff run`` of 2026-12-25) against 0.02 to 0.04 % on the schematic. It
+   meets the function rows (0.5 % at tt, 1 % at every corner), and the charge error after the
+   fit stays at 0.016 % or less. Its cause in the extracted capacitances has not been traced
+   yet, so the margin at tt (0.11 %) is the figure to watch when the core changes.
