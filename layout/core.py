@@ -479,14 +479,16 @@ def capacitor_array(d, x0, y0, north, south, extend=0.0):
     return buses
 
 
+# nets with a p and an n copy, named by their stem
+MIRRORED = {"sum", "right", "left", "vin", "vout", "crbot", "crtop"}
+
+
 def mirrored(left):
     """The p-side islands followed by their n-side mirror image."""
     swap = lambda net: net[:-1] + "n" if net[-1] == "p" and net[:-1] in MIRRORED else net
     return left + [[swap(net) for net in island[::-1]] if isinstance(island, list)
                    else (island[0], [swap(net) for net in island[1][::-1]]) for island in left[::-1]]
 
-
-MIRRORED = {"sum", "right", "left", "vin", "vout", "crbot", "crtop"}
 
 
 def network(d, x0, y0, right_start, right_stop):
