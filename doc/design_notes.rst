@@ -377,9 +377,21 @@ The output common mode sat at the edge of its window at ff_hot
    1.0, 3.5, 3.7 and 0.9 us (tt, ss_cold, ss_hot, ff_hot), with the common mode over the last
    2 us between −3.1 and +7.4 mV of vcmo. 6.6 um pushed ss_hot to 5.0 us.
 
-The extracted gain error is ten times the schematic's
-   On the present core the transfer bench gives a gain error of 0.33 to 0.45 % on the
-   extraction (``signoff run`` of 2026-12-25) against 0.02 to 0.04 % on the schematic. It
-   meets the function rows (0.5 % at tt, 1 % at every corner), and the charge error after the
-   fit stays at 0.016 % or less. Its cause in the extracted capacitances has not been traced
-   yet, so the margin at tt (0.11 %) is the figure to watch when the core changes.
+A left-plate line beside one right plate
+   The transfer bench gave a gain error of 0.391, 0.335, 0.339 and 0.449 % (tt, ss_cold,
+   ss_hot, ff_hot) on the extraction (``signoff run`` of 2026-12-25) against 0.02 to 0.04 % on
+   the schematic. In the Cs column the leftn line ran 0.9 um from the rightp line for the whole
+   height of the array. The extraction gave 9.8 fF from leftp to rightp, 8.8 fF from leftp to
+   rightn, 16.9 fF from leftn to rightp and 8.8 fF from leftn to rightn. Their net
+   (Cpp + Cnn − Cnp − Cpn)/2 is −3.6 fF of differential sampling capacitance, or −0.36 % of
+   Cs, which accounts for the gain error. The Cs column now holds six lines of 1.85 um instead
+   of five of 2.4 um, and the sixth is a second grounded line between the left-plate and
+   right-plate lines. The four couplings are now 8.2, 7.2, 8.4 and 7.2 fF (net −0.07 fF). The
+   couplings from the left-plate lines to the summing nodes (0.17 fF or less) and from the
+   input and reference lines to the right plates and summing nodes (0.05 fF or less) did not
+   change. The new line raises rightp to ground from 11.3 to 16.4 fF (rightn 9.3 fF), which
+   loads sump only in φ2 and left the charge error as it was.
+   ``signoff sim`` of the transfer bench at tt on the extracted core gives a gain error of
+   0.042 % and a charge error of 0.0103 %, where the same bench on the previous core gave
+   0.391 % and 0.0104 %. The other corners come from the sign-off run.
+   [Gain error at ss_cold, ss_hot and ff_hot from the sign-off run: to be filled in.]

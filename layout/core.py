@@ -412,12 +412,14 @@ STRIPE, STRIPE_GAP = 2.4, 0.9
 # its centre lines. The bottom-plate (left) lines of Cs then run only over Cs units and dummies,
 # never over an integrating unit whose top plate is a summing node. In a Ci column each output
 # line crosses two units of each half, so its coupling to the two summing nodes is equal, and a
-# grounded line keeps the summing-node lines away from the output and input lines.
+# grounded line keeps the summing-node lines away from the output and input lines. The Cs column
+# has a second grounded line between its left-plate and right-plate lines, because a left line
+# beside one right plate adds sampling capacitance to one half only and shows up as gain error.
 COLUMNS = ["dummy", "ci", "cs", "ci", "dummy"]
 ROWS = ["dummy", "p", "n", "n", "p", "dummy"]
 STRIPES = {
     "ci": ["voutp", "voutn", "vss", "sump", "sumn"],
-    "cs": ["vss", "leftp", "leftn", "rightp", "rightn"],
+    "cs": ["vss", "leftp", "leftn", "vss", "rightp", "rightn"],
 }
 
 
@@ -446,16 +448,19 @@ def capacitor_array(d, x0, y0, north, south, extend=0.0):
     for column, kind in enumerate(COLUMNS):
         cx = x0 + 0.14 + column * PITCH_X
         if kind == "dummy":
-            stripes = {"vss": (cx + UNIT / 2 - STRIPE - 0.45, cx + UNIT / 2 - 0.45),
-                       "vdd": (cx + UNIT / 2 + 0.45, cx + UNIT / 2 + STRIPE + 0.45)}
+            lines = [("vss", cx + UNIT / 2 - STRIPE - 0.45, cx + UNIT / 2 - 0.45),
+                     ("vdd", cx + UNIT / 2 + 0.45, cx + UNIT / 2 + STRIPE + 0.45)]
         else:
             order = STRIPES[kind] if column <= middle else STRIPES[kind][::-1]
             if kind == "cs":
                 order = STRIPES[kind]
-            stripes = {net: (cx + 0.03 + index * (STRIPE + STRIPE_GAP),
-                             cx + 0.03 + index * (STRIPE + STRIPE_GAP) + STRIPE)
-                       for index, net in enumerate(order)}
-        buses["stripes"] += [(net, left, right) for net, (left, right) in stripes.items()]
+            pitch = (UNIT - 0.06 + STRIPE_GAP) / len(order)
+            lines = [(net, cx + 0.03 + index * pitch, cx + 0.03 + (index + 1) * pitch - STRIPE_GAP)
+                     for index, net in enumerate(order)]
+        stripes = {}
+        for net, left, right in lines:
+            stripes.setdefault(net, (left, right))
+        buses["stripes"] += lines
         for row, half in enumerate(ROWS):
             cy = y0 + TAB + row * PITCH_Y
             tab = mim_unit(d, cx, cy, UNIT, "south")
@@ -465,7 +470,7 @@ def capacitor_array(d, x0, y0, north, south, extend=0.0):
                    cy + UNIT - 0.3)
             left, right = stripes[bottom_net]
             d.cuts("via3", left + 0.1, tab[1] + 0.09, right - 0.1, tab[3] - 0.14)
-        for net, (left, right) in stripes.items():
+        for net, left, right in lines:
             ends = [("met2", buses["south"][net])] if net in buses["south"] else []
             ends += [(layer, (low, high)) for name, layer, (low, high), (start, stop) in north
                      if name == net and start <= left and right <= stop]
