@@ -2,7 +2,7 @@
 CONFIG := signoff/ankercharge.toml
 SIM := signoff sim $(CONFIG)
 CORNERS := tt,ss_cold,ss_hot,ff_hot
-BENCHES := transfer settle ota_dc loop loop_outputs startup noise clocks ron
+BENCHES := transfer settle ota_dc loop loop_outputs startup noise clocks ron model
 RESULTS := results
 TRANSFER_RUNS := build/signoff/ankercharge.sim.transfer/spec
 
@@ -79,5 +79,12 @@ signoff: gds
 	signoff run $(CONFIG)
 	signoff run signoff/ankercharge_integrator.toml
 
-model:
-	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+# The model bench at tt, then the model's default parameters from that run. The defaults file
+# is generated and committed; its first lines name the run.
+MODEL_RUN := build/model
+model: gds
+	@mkdir -p $(RESULTS)/model
+	$(SIM) model --corner tt --samples 0 --out $(MODEL_RUN) > $(RESULTS)/model/tt.log 2>&1; \
+	  status=$$?; tail -n 6 $(RESULTS)/model/tt.log; exit $$status
+	bin/modelbench --defaults $(MODEL_RUN)/spec/model/tt model/ankercharge_model_defaults.svh \
+	  --run "make model, $(SIM) model --corner tt"

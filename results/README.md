@@ -8,6 +8,7 @@ These files are generated. Each make target below wrote its folder with `signoff
 | mc | make mc | 2026-12-25 | transfer at ss_cold, 32 cycles, 20 fixed-seed mismatch samples |
 | crossings | make crossings | 2026-12-25 | startup, ota_dc, loop, ron and clocks at each crossing below; a log and the table that signoff printed per crossing |
 | timing | make timing | 2026-12-25 | one 100-cycle transfer run at ss_cold under /usr/bin/time, extracted and on the schematic |
+| model | make model | 2026-12-25 | the model bench at tt, whose parameters became model/ankercharge_model_defaults.svh |
 
 ## Crossings
 
