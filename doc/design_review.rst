@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work began, by reading and hand calculation against the
 specification and the locked limits. A second reading of the plan later added four cases
 (R13 to R16), a review of the first circuit three more (R17 to R19), and a review of the
-changed plan, with the drawn core, the last five (R20 to R24). The table keeps each fault that
+changed plan, with the drawn core, five (R20 to R24). A review of the drawn core and of the plan
+for the model and the controller added the last five (R25 to R29). The table keeps each fault that
 held, the fix now in the design, and the run or test that covers it. Figures are from the
 ``signoff run`` of 2026-12-25, from the extracted core where the bench instantiates it
 (transfer, settle, startup, loop) and from the schematic otherwise, unless another run is named.
@@ -51,7 +52,8 @@ held, the fix now in the design, and the run or test that covers it. Figures are
        unchanged.
      - ota_dc at every corner (62.9 dB worst, at ss_hot). The 70 dB target is not reached
        (68 to 69 dB at the centre of the range on the first cut), but charge_error, which the
-       target serves, is 0.016 % at worst on the extracted core. The model term waits for the model.
+       target serves, is 0.016 % at worst on the extracted core. The model carries the term as
+       r·v/A(v), with A(v) from the gain curve at each corner (model bench).
    * - R5
      - Each half moves half the charge, so a fit of one half reports a 50 % gain error.
      - serious
@@ -84,8 +86,10 @@ held, the fix now in the design, and the run or test that covers it. Figures are
      - An inverted bit moves nothing, so the settling figure reads near zero.
      - moderate
      - The settle run is void unless each step is 0.6 V within 1 %.
-     - settle bench. The planted fault that inverts the bit is not written yet and is listed
-       in signoff/pending.
+     - settle bench, and the planted fault tests/faults/d_latch_inverted.patch, whose d latch
+       passes d instead of its inverse. The fault runs the settle bench at tt alone and must
+       print ``row settling, not measured``; it did on a patched copy at tt (both steps moved
+       under 0.1 mV).
    * - R10
      - The CI estimate counted about a third of the work.
      - moderate
@@ -181,18 +185,72 @@ held, the fix now in the design, and the run or test that covers it. Figures are
        below about fs/240 at 0.9 of full scale.
      - moderate
      - The sfdr tone lies in the band of an oversampling ratio of at least 128.
-     - model bench and the replay run. Not built yet, listed in signoff/pending.
+     - model bench: the sfdr tone is on bin 73 of 65,536 (fs/898), and the replayed tone (one
+       period in 100 cycles) stays inside the swing (model_swing row).
    * - R23
      - A steady 0.9 FS replay would be void, because its ideal charges never reach 90 % of
        full scale in both signs.
      - moderate
      - The replay uses a 0.9 FS tone of one period in 100 cycles.
-     - replay run. Not built yet, listed in signoff/pending.
+     - model bench, whose compared run is the 0.9 FS tone. The comparison needs increments of
+       80 % of a full step in both signs, not the charge-sum script's range check.
    * - R24
      - The model's clip point exists at one corner of four, and the ff_hot gain curve is
        incomplete.
      - moderate
      - Clip at the 40 dB point or at the end of the sweep, repair the ff_hot sweep, and fail
        the model bench when the curve is incomplete.
-     - model bench at every corner. Not built yet, listed in signoff/pending. The ff_hot sweep
-       now gives a figure (43.2 dB on the schematic).
+     - model bench at every corner: a .dc sweep of the OTA and CMFB in the hold state out to
+       ±1.04 V, refused unless the output passes ±1 V with positive gain on every step; the
+       clip points it prints are the 40 dB crossing or ±1 V. tests/test_modelfit.py covers the
+       clip, an incomplete curve and a swapped sign.
+   * - R25
+     - The drawn core's gain error was ten times the schematic's (0.391, 0.335, 0.339 and
+       0.449 % at tt, ss_cold, ss_hot and ff_hot), because the leftn line ran beside the rightp
+       line in the Cs column (16.9 fF against 8.8 to 9.8 fF for the other three left-to-right
+       couplings, −3.6 fF of differential sampling capacitance in all).
+     - moderate
+     - A second grounded line between the left-plate and right-plate lines of the Cs column.
+       The four couplings are now 8.2, 7.2, 8.4 and 7.2 fF (net −0.07 fF).
+     - transfer bench at every corner on the extracted core: gain_error_pct @@GAIN@@ (function
+       rows). Couplings before and after are in the design notes (Layout). Fixed.
+   * - R26
+     - The CI estimate for the model and controller left out the gain curve, the step response
+       and the larger startup netlist, and started from the faster machine's figure, which put
+       CI at 125 to 145 minutes on 2 cores.
+     - serious
+     - The budget is set on the slower machine. The model bench runs its four simulations
+       concurrently, the characterization is 12 transfers, the gain curve is a .dc sweep of
+       seconds, the model fault runs the model bench at tt alone, and .ci/run prints its wall
+       and CPU time.
+     - doc/ci_budget.rst with the clean-clone figures. The startup run with the controller's
+       cells is not built yet, so its share is an estimate, listed with the controller in
+       signoff/pending.
+   * - R27
+     - The output reset gates hold the common mode within 10 mV of vcmo, so the startup row
+       passes with a controller that never releases rst.
+     - serious
+     - The startup bench records when rst falls and ready rises, and is void unless both
+       happen on the 8th rising edge after rst_n and en rise and the next transfer moves the
+       output by its expected step within 1 %.
+     - The startup run with the controller's cells. Not built yet, listed in signoff/pending
+       with the controller.
+   * - R28
+     - A model bench that used committed parameters at tt would judge the model on figures
+       made before the last change to the core (the gain repair alone moves k by 0.36 %).
+     - moderate
+     - The model bench makes its own parameters at every corner, tt included, from the gain
+       curve, the step response and the characterization transient, and never from the
+       compared run. ``make model`` writes the chip simulations' defaults from a tt run and
+       names that run in the file.
+     - model bench at every corner, which prints each parameter; the tt run of ``make model``
+       gave k = 0.49961 on the repaired core (results/model). Fixed.
+   * - R29
+     - A compared run that loses its reset release holds both outputs at 0, and the model
+       would agree with it perfectly.
+     - moderate
+     - The comparison is void unless the transistor output stays within 10 mV of 0 up to the
+       release, moves at the first transfer by at least half its ideal step in the right sign,
+       and reaches 80 % of a full step in both signs.
+     - model bench; tests/test_modelcompare.py (a run that never leaves reset, a release a
+       cycle late, an output off centre in reset, increments that stay small). Fixed.

@@ -3,7 +3,7 @@ import math
 FULL_STEP = 0.6          # V, a full-scale output step
 FIRST_COMPARED = 3       # transfers 1 and 2 after the release are left out
 RESET_BAND = 10e-3       # V, the output in reset
-RELEASE_SHARE = 0.5      # the first transfer must move at least this share of its ideal step
+RELEASE_SHARE = 0.5      # the first transfer must move by at least this share of its ideal step
 REACH_SHARE = 0.8        # the increments must reach this share of a full step in both signs
 
 
@@ -43,7 +43,7 @@ def compare(transistor, model, release, ideal_steps):
         raise CompareError(f"void run, the transistor output is {measured[held[0]] * 1e3:+.1f} mV "
                            f"in reset (cycle {held[0]})")
     first = measured[release + 1] - measured[release]
-    if first * ideal_steps[0] <= 0 or abs(first) < RELEASE_SHARE * abs(ideal_steps[0]):
+    if abs(first) < RELEASE_SHARE * abs(ideal_steps[0]):
         raise CompareError(f"void run, the transistor output moved {first * 1e3:+.1f} mV at the "
                            f"release against an ideal {ideal_steps[0] * 1e3:+.1f} mV")
     increments = [measured[release + t] - measured[release + t - 1] for t in range(1, transfers + 1)]

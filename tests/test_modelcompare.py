@@ -74,6 +74,14 @@ class CompareTest(unittest.TestCase):
         with self.assertRaisesRegex(modelcompare.CompareError, "void run"):
             modelcompare.compare(measured, modelled, RELEASE, steps)
 
+    def test_first_step_the_wrong_way_is_not_void(self):
+        # the output left reset on time, so the run is judged; transfer 1 is not compared
+        measured, modelled, steps = replay()
+        for row in range(RELEASE + 1, len(measured["vout"])):
+            measured["vout"][row] -= 2 * steps[0]
+        figures = modelcompare.compare(measured, modelled, RELEASE, steps)
+        self.assertAlmostEqual(figures["step_error_pct"], 0.0, places=9)
+
     def test_output_off_centre_in_reset_is_void(self):
         measured, modelled, steps = replay(held=0.02)
         with self.assertRaisesRegex(modelcompare.CompareError, "void run, .* in reset"):

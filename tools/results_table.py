@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Print the README results table from the values.csv of a signoff run."""
+"""Print the README results tables from the values.csv of a signoff run and its model logs."""
 import csv
+import re
 import sys
+from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 # The benches that instantiate the integrator cell run its extracted netlist, the rest run the
@@ -24,7 +26,22 @@ ROWS = [
     ("clock_advance", "Clock advance", "ns", "{:.2f}", "schematic"),
     ("clock_edges", "Slowest gate edge", "ns", "{:.2f}", "schematic"),
     ("clock_bit", "Bit errors on the reference lines", "", "{:.0f}", "schematic"),
+    ("model_agreement", "Model step error, replayed tone", "% FS", "{:.4f}", "model against extracted"),
+    ("model_swing", "Largest output, replayed tone", "V", "{:.3f}", "extracted"),
+    ("sfdr", "SFDR of the modulator (stretch)", "dB", "{:.1f}", "model"),
 ]
+# model parameters, as the model bench prints them at each corner
+PARAMETERS = [
+    ("k", "k, transfer ratio", "", "{:.5f}"),
+    ("vos_mv", "vos, offset per transfer", "mV", "{:.3f}"),
+    ("gain_centre_db", "A(0), OTA gain at the centre", "dB", "{:.1f}"),
+    ("clip_low_v", "Clip, negative", "V", "{:.3f}"),
+    ("clip_high_v", "Clip, positive", "V", "{:.3f}"),
+    ("slew_v_per_us", "Slew rate", "V/us", "{:.1f}"),
+    ("tau_ns", "Settling time constant", "ns", "{:.2f}"),
+    ("fit_residual_mv", "Characterization fit residual", "mV", "{:.3f}"),
+]
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def main(path):
@@ -40,6 +57,22 @@ def main(path):
             value = values.get((row, corner))
             cells.append(style.format(value) if value is not None else "")
         print(f"| {title} | {unit} | {view} | " + " | ".join(cells) + " |")
+
+    printed = {}
+    for corner in CORNERS:
+        log = Path(path).parent / "model" / corner / "command.log"
+        if log.exists():
+            for line in log.read_text().splitlines():
+                match = FIGURE.match(line.strip())
+                if match:
+                    printed[(match.group(1), corner)] = float(match.group(2))
+    print()
+    print("| Model parameter | Unit | " + " | ".join(CORNERS) + " |")
+    print("|---|---|" + "---|" * len(CORNERS))
+    for name, title, unit, style in PARAMETERS:
+        cells = [style.format(printed[(name, corner)]) if (name, corner) in printed else ""
+                 for corner in CORNERS]
+        print(f"| {title} | {unit} | " + " | ".join(cells) + " |")
 
 
 if __name__ == "__main__":
