@@ -395,3 +395,55 @@ A left-plate line beside one right plate
    0.042 % and a charge error of 0.0103 %, where the same bench on the previous core gave
    0.391 % and 0.0104 %. The other corners come from the sign-off run.
    [Gain error at ss_cold, ss_hot and ff_hot from the sign-off run: to be filled in.]
+
+Model
+-----
+
+The figures in this section are from ``signoff sim`` runs of the model bench at tt on the
+extracted core (bias and clocks on their schematics), made while the bench was built. The
+figures at every corner are in the README, from the sign-off run.
+
+The clocked gain curve was too costly for every corner
+   ota_dc steps its servo through 21 levels of four clock cycles each (86 cycles), which the
+   model bench would have repeated at four corners. The model bench sweeps the OTA and CMFB in
+   the hold state with .dc instead, with the common mode held on vcmo by a bench-only servo on
+   vcmfb and a second servo setting the input for each output level. The sweep to ±1.04 V takes
+   about half a second and passes ±1 V with positive gain at every corner. At tt it reads
+   69.2 dB at the centre and 67.1 dB at 0.6 V, where ota_dc reads 66.5 dB with the clock
+   running. The curve is kept as a sixth-order polynomial in dB between the clip points,
+   which follows it within 0.12 dB over ±0.6 V at tt.
+
+The gain repair moved k by 0.33 %
+   On the core before the layout repair the bench fitted k = 0.49788. After it, k = 0.49961,
+   and the step error fell from 0.0071 % to 0.0066 % of full scale, because the model makes its
+   parameters at every run. A model on the committed figures of the first core would have been
+   off by about 2 mV on a full step.
+
+Slips that the model followed
+   The planted fault that must move a model figure was chosen by running the model bench at tt
+   on patched copies. Four slips moved step_error_pct but stayed inside 0.05 %: p2a on the late
+   phase-2 tap, so the summing switches open with the reference gates (0.0128 %), and the CMFB
+   replica's controlled sink at 3.5 um (0.0102 %), at 70 um (0.0288 %) and at L = 1 um
+   (0.0081 %), which shift the output common mode by up to about 120 mV. A replica sink of
+   0.7 um left the OTA without a working common mode, and the step response moved 57 mV, so the
+   bench printed no figure. Two slips in the phase-1 and phase-2 drivers were caught with a
+   wide margin: p1a and p1 on each other's tap (0.303 %), which lets the input gates' nfets
+   open before the right plates and leaves their signal-dependent charge on Cs, and the
+   reference nfet lines on the early tap with p2a on the late one (0.350 %). The first is the
+   planted fault, because it undoes the bottom-plate sampling that the design rests on.
+
+The replayed run did not sit at zero in reset
+   The first clean-clone CI run voided the model bench at ss_cold and ss_hot, because the
+   transistor output read 42.0 and 20.8 mV at the end of the first reset cycle, against a
+   10 mV band. The clocks and the network keep running in reset, and the bench held d at 0
+   there, so each reset cycle pushed a third of a full step into the summing nodes. At the slow
+   corners the output gates (4.6 kΩ at ss_cold) and the minimum summing-node switches drain
+   that charge in more than a cycle, and the output stood at 129 and 92 mV when reset was
+   released (2.7 mV at tt). With the bit toggling in reset, ``signoff sim`` of the model bench
+   at ss_cold still saw the output move by 134 mV in one reset cycle. The bench now holds the
+   input on the reference that the bit selects (vid = vref, d = 1) in the reset cycles, so
+   their transfers carry no charge, and a run counts as held in reset when no reset cycle
+   moves the output by a quarter of a full step. The same run at ss_cold then kept the output
+   within 0.3 mV of zero until the release and gave a step error of 0.0040 %. On the records
+   of the first CI run, the comparison without the reset check gave 0.0079 % (ss_cold) and
+   0.0075 % (ss_hot).

@@ -249,8 +249,9 @@ held, the fix now in the design, and the run or test that covers it. Figures are
      - A compared run that loses its reset release holds both outputs at 0, and the model
        would agree with it perfectly.
      - moderate
-     - The comparison is void unless the transistor output stays within 10 mV of 0 up to the
-       release, moves at the first transfer by at least half its ideal step in the right sign,
-       and reaches 80 % of a full step in both signs.
+     - The comparison is void unless no transfer before the release moves the transistor
+       output by a quarter of a full step, the first transfer after it moves the output by at
+       least half its ideal step, and the increments reach 80 % of a full step in both signs.
      - model bench; tests/test_modelcompare.py (a run that never leaves reset, a release a
-       cycle late, an output off centre in reset, increments that stay small). Fixed.
+       cycle early and a cycle late, an output moving in reset, increments that stay small).
+       Fixed.

@@ -2,6 +2,8 @@ import argparse
 import math
 import sys
 
+import records
+
 COLUMNS = ("cycle", "vinp", "vinn", "vrefp", "vrefn", "bit",
            "vsump", "vsumn", "voutp", "voutn", "cs", "ci")
 FULL_SCALE_VOLTS = 1.2
@@ -17,45 +19,7 @@ class ChargeSumError(Exception):
 # READING
 
 def read_record(path):
-    try:
-        with open(path, encoding="utf-8") as stream:
-            lines = stream.read().splitlines()
-    except OSError as error:
-        raise ChargeSumError(f"cannot read {path}: {error.strerror or error}") from None
-    except UnicodeDecodeError:
-        raise ChargeSumError(f"cannot read {path}: not a text file") from None
-
-    numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
-    if not numbered:
-        raise ChargeSumError(f"{path} is empty")
-
-    # header
-    names = numbered[0][1]
-    repeated = sorted({name for name in names if names.count(name) > 1})
-    if repeated:
-        raise ChargeSumError(f"{path}: column {', '.join(repeated)} appears more than once")
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        plural = "s" if len(missing) > 1 else ""
-        raise ChargeSumError(f"{path}: missing column{plural} {', '.join(missing)}")
-
-    # rows
-    columns = {name: [] for name in names}
-    for number, fields in numbered[1:]:
-        if len(fields) != len(names):
-            raise ChargeSumError(
-                f"{path} line {number}: {len(fields)} fields, the header has {len(names)}")
-        for name, field in zip(names, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise ChargeSumError(
-                    f"{path} line {number}: {name} is not a number ({field!r})") from None
-            if not math.isfinite(value):
-                raise ChargeSumError(f"{path} line {number}: {name} is not finite ({field})")
-            columns[name].append(value)
-
-    return {name: columns[name] for name in COLUMNS}
+    return records.read_table(path, COLUMNS, ChargeSumError)
 
 
 # FIGURES

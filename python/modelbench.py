@@ -4,6 +4,7 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -62,8 +63,11 @@ def replay_pattern():
 
 
 def per_cycle(pattern):
-    """Input and bit of every cycle from 0: zero input and bit 0 in reset, then one transfer each."""
-    return [(0.0, 0)] * RELEASE + list(pattern) + [(0.0, 0)]
+    """Input and bit of every cycle from 0, then one transfer each.
+
+    The clocks and the network keep running in reset, so the reset cycles take an input equal
+    to the reference that their bit selects, and their transfers carry no charge."""
+    return [(REFERENCE, 1)] * RELEASE + list(pattern) + [(0.0, 0)]
 
 
 def spice_stimulus(cycles):
@@ -313,4 +317,8 @@ def main(argv=None):
           f"{spectrum.CYCLES} cycles, -6 dBFS tone on bin {spectrum.TONE_BIN}")
     print(f"sfdr_spur_bin = {sfdr['spur_bin']}")
     print(f"sfdr_db = {sfdr['sfdr_db']:.6g}")
+
+    # CPU time of the simulations, for the CI budget
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0

@@ -2,6 +2,8 @@ import math
 
 import numpy as np
 
+import records
+
 SWEEP_END = 1.0          # V, the gain curve must reach past this in both signs
 CLIP_GAIN_DB = 40.0
 GAIN_ORDER = 6
@@ -20,40 +22,7 @@ class FitError(Exception):
 # READING
 
 def read_columns(path, names):
-    """Columns of a whitespace table with a header line, as wrdata writes it."""
-    try:
-        with open(path, encoding="utf-8") as stream:
-            lines = stream.read().splitlines()
-    except OSError as error:
-        raise FitError(f"cannot read {path}: {error.strerror or error}") from None
-    except UnicodeDecodeError:
-        raise FitError(f"cannot read {path}: not a text file") from None
-
-    numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
-    if not numbered:
-        raise FitError(f"{path} is empty")
-    header = numbered[0][1]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise FitError(f"{path}: missing column {', '.join(missing)}")
-    if any(header.count(name) > 1 for name in names):
-        raise FitError(f"{path}: a column appears more than once")
-
-    columns = {name: [] for name in names}
-    for number, fields in numbered[1:]:
-        if len(fields) != len(header):
-            raise FitError(f"{path} line {number}: {len(fields)} fields, the header has {len(header)}")
-        for name in names:
-            text = fields[header.index(name)]
-            try:
-                value = float(text)
-            except ValueError:
-                raise FitError(f"{path} line {number}: {name} is not a number ({text!r})") from None
-            if not math.isfinite(value):
-                raise FitError(f"{path} line {number}: {name} is not finite ({text})")
-            columns[name].append(value)
-    if not columns[names[0]]:
-        raise FitError(f"{path} has a header and no rows")
+    columns = records.read_table(path, names, FitError)
     return {name: np.array(values) for name, values in columns.items()}
 
 

@@ -13,7 +13,8 @@ RELEASE = 2
 
 
 def replay(differences=None, held=0.0, moved=True):
-    """Transistor and model records of the replayed tone, the model off by differences[t] at transfer t."""
+    """Transistor and model records of the replayed tone, the model off by differences[t] at
+    transfer t; the transistor output sits at held in reset and starts from there."""
     differences = differences or {}
     pattern = modelbench.replay_pattern()
     steps = modelbench.ideal_steps(pattern)
@@ -21,7 +22,7 @@ def replay(differences=None, held=0.0, moved=True):
     modelled = {"cycle": [], "vout": []}
     state = model = 0.0
     for cycle in range(RELEASE + len(steps) + 1):
-        measured["cycle"].append(cycle), measured["vout"].append(state if cycle > RELEASE else held)
+        measured["cycle"].append(cycle), measured["vout"].append(held + state)
         modelled["cycle"].append(cycle), modelled["vout"].append(model)
         transfer = cycle - RELEASE + 1
         if 1 <= transfer <= len(steps) and moved:
@@ -82,10 +83,24 @@ class CompareTest(unittest.TestCase):
         figures = modelcompare.compare(measured, modelled, RELEASE, steps)
         self.assertAlmostEqual(figures["step_error_pct"], 0.0, places=9)
 
-    def test_output_off_centre_in_reset_is_void(self):
-        measured, modelled, steps = replay(held=0.02)
+    def test_release_a_cycle_early_is_void(self):
+        measured, modelled, steps = replay()
+        measured["vout"] = measured["vout"][1:] + [measured["vout"][-1]]
         with self.assertRaisesRegex(modelcompare.CompareError, "void run, .* in reset"):
             modelcompare.compare(measured, modelled, RELEASE, steps)
+
+    def test_output_moving_in_reset_is_void(self):
+        measured, modelled, steps = replay()
+        measured["vout"][1] = 0.16
+        with self.assertRaisesRegex(modelcompare.CompareError, r"void run, .*\+160\.0 mV in reset"):
+            modelcompare.compare(measured, modelled, RELEASE, steps)
+
+    def test_output_left_off_centre_by_reset_is_judged(self):
+        # tens of millivolts left by transfers in reset, as at the slow corners
+        measured, modelled, steps = replay(held=0.13)
+        measured["vout"][1] = 0.04
+        figures = modelcompare.compare(measured, modelled, RELEASE, steps)
+        self.assertAlmostEqual(figures["step_error_pct"], 0.0, places=9)
 
     def test_small_increments_are_void(self):
         measured, modelled, steps = replay()
