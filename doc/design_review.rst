@@ -7,8 +7,9 @@ specification and the locked limits. A second reading of the plan later added fo
 changed plan, with the drawn core, five (R20 to R24). A review of the drawn core and of the plan
 for the model and the controller added the last five (R25 to R29). The table keeps each fault that
 held, the fix now in the design, and the run or test that covers it. Figures are from the
-``signoff run`` of 2026-12-25, from the extracted core where the bench instantiates it
-(transfer, settle, startup, loop) and from the schematic otherwise, unless another run is named.
+``signoff run`` of the clean-clone CI run of 2026-12-25, made after the layout repair of R25,
+from the extracted core where the bench instantiates it (transfer, settle, startup, loop,
+model) and from the schematic otherwise, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +35,7 @@ held, the fix now in the design, and the run or test that covers it. Figures are
      - LVT output reset gates (n 2 um, p 4 um) and a bench bit decided from the transistor
        output during φ1.
      - ron bench, own row output_reset_ron (4.59 kΩ at ss_cold, limit 5 kΩ); own row
-       output_swing on the transfer run (0.547 V, limit 0.6 V); mismatch row. Met.
+       output_swing on the transfer run (0.549 V, limit 0.6 V); mismatch row. Met.
    * - R3
      - A bit registered on the rising clock edge changes d while the reference gates are
        still switching, and adds a cycle of loop delay.
@@ -74,7 +75,7 @@ held, the fix now in the design, and the run or test that covers it. Figures are
      - The stimulus script alternates the sign of its levels so any run of 17 cycles or more
        spans ±0.6 V; bin/chargesum voids a run whose fitted ideal charges miss 90 % of full
        scale in either sign.
-     - mismatch row (0.0102 % worst of 20 samples); short-record test in
+     - mismatch row (0.0103 % worst of 20 samples); short-record test in
        tests/test_chargesum.py. Met and passing.
    * - R8
      - Slewing and linear settling together take 83 to 93 ns at ss_hot against 80 ns.
@@ -88,8 +89,8 @@ held, the fix now in the design, and the run or test that covers it. Figures are
      - The settle run is void unless each step is 0.6 V within 1 %.
      - settle bench, and the planted fault tests/faults/d_latch_inverted.patch, whose d latch
        passes d instead of its inverse. The fault runs the settle bench at tt alone and must
-       print ``row settling, not measured``; it did on a patched copy at tt (both steps moved
-       under 0.1 mV).
+       print ``row settling, not measured``; it did in the clean-clone CI run (both steps moved
+       under 0.1 mV on a patched copy at tt).
    * - R10
      - The CI estimate counted about a third of the work.
      - moderate
@@ -212,8 +213,8 @@ held, the fix now in the design, and the run or test that covers it. Figures are
      - moderate
      - A second grounded line between the left-plate and right-plate lines of the Cs column.
        The four couplings are now 8.2, 7.2, 8.4 and 7.2 fF (net −0.07 fF).
-     - transfer bench at every corner on the extracted core: gain_error_pct @@GAIN@@ (function
-       rows). Couplings before and after are in the design notes (Layout). Fixed.
+     - transfer bench at every corner on the extracted core: gain_error_pct 0.042, 0.026, 0.030
+       and 0.052 % at tt, ss_cold, ss_hot and ff_hot (function rows). Couplings before and after are in the design notes (Layout). Fixed.
    * - R26
      - The CI estimate for the model and controller left out the gain curve, the step response
        and the larger startup netlist, and started from the faster machine's figure, which put
@@ -223,9 +224,11 @@ held, the fix now in the design, and the run or test that covers it. Figures are
        concurrently, the characterization is 12 transfers, the gain curve is a .dc sweep of
        seconds, the model fault runs the model bench at tt alone, and .ci/run prints its wall
        and CPU time.
-     - doc/ci_budget.rst with the clean-clone figures. The startup run with the controller's
-       cells is not built yet, so its share is an estimate, listed with the controller in
-       signoff/pending.
+     - doc/ci_budget.rst: the clean-clone CI run took 122 CPU minutes and 21 minutes on 8
+       cores, the model bench and its fault 31 of those minutes, about 174 CPU minutes when
+       scaled to the slowest machine recorded. The startup run with the controller's cells is
+       not built yet, so its share is still the plan's estimate, and it is listed with the
+       controller in signoff/pending.
    * - R27
      - The output reset gates hold the common mode within 10 mV of vcmo, so the startup row
        passes with a controller that never releases rst.

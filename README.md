@@ -93,12 +93,12 @@ model/ankercharge_model_defaults.svh holds the parameters that a chip simulation
 
 ## Results
 
-The table was printed by tools/results_table.py from the `signoff run signoff/ankercharge.toml` made on 2026-12-25 on this design, which ended in SIGNOFF OPEN with every unmet item listed in signoff/pending. The View column says where each figure comes from: "extracted" figures come from benches that instantiate the integrator core, which ran its extracted netlist (capacitance only) with the bias and clocks blocks on their schematics; "schematic" figures come from single-block benches with estimated wire loads. signoff's own table marks every row "on the schematic", because the undrawn bias and clocks blocks run from their schematics in the same benches; the run's netlists folder holds the extracted core it used.
+The tables were printed by tools/results_table.py from the `signoff run signoff/ankercharge.toml` of the clean-clone CI run of 2026-12-25 on this design, which ended in SIGNOFF OPEN with every unmet item listed in signoff/pending. The View column says where each figure comes from. "extracted" figures come from benches that instantiate the integrator core, which ran its extracted netlist (capacitance only) with the bias and clocks blocks on their schematics. "schematic" figures come from single-block benches with estimated wire loads. "model against extracted" is the model bench's comparison of the model, with its parameters from that corner's block runs, against the replayed transient of the extracted core, and "model" is a figure of the model alone. signoff's own table marks every row "on the schematic", because the undrawn bias and clocks blocks run from their schematics in the same benches; the run's netlists folder holds the extracted core it used.
 
 | Figure | Unit | View | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| Charge error after fit | % FS | extracted | 0.0104 | 0.0147 | 0.0160 | 0.0123 |
-| Gain error against Cs/Ci | % | extracted | 0.391 | 0.335 | 0.339 | 0.449 |
+| Charge error after fit | % FS | extracted | 0.0103 | 0.0147 | 0.0160 | 0.0123 |
+| Gain error against Cs/Ci | % | extracted | 0.042 | 0.026 | 0.030 | 0.052 |
 | Settling to 0.05 % | ns | extracted | 51.2 | 60.3 | 67.6 | 47.6 |
 | OTA gain over +-0.6 V | dB | schematic | 66.5 | 67.6 | 62.9 | 64.4 |
 | Differential phase margin | deg | extracted | 76.3 | 76.9 | 77.7 | 75.6 |
@@ -106,7 +106,7 @@ The table was printed by tools/results_table.py from the `signoff run signoff/an
 | Start-up to 10 mV | us | extracted | 1.00 | 3.50 | 3.70 | 0.90 |
 | Supply current | uA | extracted | 348 |  |  |  |
 | Input noise estimate (stretch) | uVrms | schematic |  |  | 192 | 221 |
-| Largest differential output | V | extracted | 0.544 | 0.547 | 0.527 | 0.547 |
+| Largest differential output | V | extracted | 0.546 | 0.549 | 0.529 | 0.549 |
 | Input gate Ron, 0.6 to 1.2 V | kohm | schematic | 0.78 | 1.84 | 1.34 | 0.42 |
 | Reference gate Ron | kohm | schematic | 0.25 | 0.28 | 0.31 | 0.14 |
 | Output reset gate Ron | kohm | schematic | 0.99 | 4.59 | 3.10 | 0.60 |
@@ -114,11 +114,26 @@ The table was printed by tools/results_table.py from the `signoff run signoff/an
 | Clock advance | ns | schematic | 1.27 | 1.78 | 1.86 | 1.04 |
 | Slowest gate edge | ns | schematic | 0.46 | 0.63 | 0.67 | 0.41 |
 | Bit errors on the reference lines |  | schematic | 0 | 0 | 0 | 0 |
+| Model step error, replayed tone | % FS | model against extracted | 0.0066 | 0.0040 | 0.0038 | 0.0094 |
+| Largest output, replayed tone | V | extracted | 0.361 | 0.361 | 0.361 | 0.360 |
+| SFDR of the modulator (stretch) | dB | model | 80.1 | 82.2 | 83.4 | 84.2 |
 
-The same run gave these mismatch figures (20 fixed-seed samples, 32 cycles, ss_cold, extracted core): worst charge error 0.0102 % of full scale, and untrimmed output offset from −1.94 to +1.33 mV per transfer. The noise bench's known-answer case (a resistor on 1 pF at 85 C) read 0.54 % from kT/C. The drawn core alone (`signoff run signoff/ankercharge_integrator.toml`, same day) passed DRC in KLayout and Magic, LVS, extraction, its planted layout fault, and its differential phase margin of 75.6 to 76.9 degrees at tt, ss_cold and ff_hot, and ended in SIGNOFF PASS.
+| Model parameter | Unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| k, transfer ratio |  | 0.49961 | 0.49969 | 0.49964 | 0.49954 |
+| vos, offset per transfer | mV | 0.009 | 0.002 | 0.002 | 0.015 |
+| A(0), OTA gain at the centre | dB | 69.2 | 69.7 | 68.7 | 68.0 |
+| Clip, negative | V | -1.000 | -1.000 | -0.931 | -1.000 |
+| Clip, positive | V | 1.000 | 1.000 | 0.931 | 1.000 |
+| Slew rate | V/us | 64.2 | 50.6 | 50.9 | 76.1 |
+| Settling time constant | ns | 4.75 | 5.38 | 6.27 | 4.56 |
+| Characterization fit residual | mV | 0.065 | 0.039 | 0.039 | 0.079 |
 
-Limits are the specification's, in signoff/ankercharge.limits.toml. The noise row is a stretch row and stays above its 180 uVrms after three recorded attempts. The sfdr stretch row and the model and controller rows are not measured yet. signoff/pending lists each of them with its reason. The sweeps run by `make corners`, `make mc`, `make crossings` and `make timing` keep their logs and tables in results/.
+The model parameters come from the model bench at each corner: the gain curve from a .dc sweep of the OTA and CMFB schematics, k and vos from the characterization transient of the extracted core, and the slew rate and time constant from its step response. The ss_hot clip lies at ±0.931 V, where the gain falls below 40 dB; the other corners keep 40 dB to the end of the sweep. R is 0.5 at every corner.
 
+The same run gave these mismatch figures (20 fixed-seed samples, 32 cycles, ss_cold, extracted core): worst charge error 0.0103 % of full scale, and untrimmed output offset from −1.93 to +1.32 mV per transfer. The noise bench's known-answer case (a resistor on 1 pF at 85 C) read 0.54 % from kT/C. The drawn core alone (`signoff run signoff/ankercharge_integrator.toml`, same run) passed DRC in KLayout and Magic, LVS, extraction, its planted layout fault, and its differential phase margin of 75.6 to 76.9 degrees at tt, ss_cold and ff_hot, and ended in SIGNOFF PASS.
+
+Limits are the specification's, in signoff/ankercharge.limits.toml. The noise row is a stretch row and stays above its 180 uVrms after three recorded attempts. The controller rows are not measured yet. signoff/pending lists each of them with its reason. The sweeps run by `make corners`, `make mc`, `make crossings`, `make timing` and `make model` keep their logs and tables in results/. The corners, mc, crossings and timing folders were recorded before the layout repair of the Cs column (design notes, Layout) and were not rerun after it.
 
 ## Use
 
@@ -166,6 +181,17 @@ The model bench starts four ngspice runs together, one thread each: the gain cur
 The transfer, settle, startup and model benches instantiate ankercharge_core and the loop bench the integrator cell, so they run the extracted core. ota_dc, loop_outputs, noise, clocks and ron simulate single blocks on their schematics, with the estimated wire loads.
 
 Every transient bench (transfer, settle, ota_dc, startup, clocks) starts in reset with clk high from an operating point that must converge. The loop and noise benches hold the switch gate lines in the state they measure and solve its operating point directly, and ron solves DC points. In every bench a failed operating point stops the run with an error instead of falling back to a transient start.
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project, and each must fail what it names.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| p1a_on_late_tap | the p1a driver takes the late phase-1 tap | clock_advance row, clocks bench at every corner |
+| p1_taps_swapped | the p1a and p1 drivers take each other's tap, so bottom-plate sampling is lost | model bench at tt, model_agreement missed (0.303 % in the CI run) |
+| d_latch_inverted | the d latch passes d instead of its inverse, so the bit is inverted | settle bench at tt, void run (no time_ns) |
+| flipped_ci_unit | one Ci unit drawn with its bottom plate on a summing node | LVS of signoff/ankercharge_integrator.toml |
 
 ## Documents
 
