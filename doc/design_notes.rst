@@ -443,8 +443,7 @@ The replayed run did not sit at zero in reset
    released (2.7 mV at tt). With the bit toggling in reset, ``signoff sim`` of the model bench
    at ss_cold still saw the output move by 134 mV in one reset cycle. The bench now holds the
    input on the reference that the bit selects (vid = vref, d = 1) in the reset cycles, so
-   their transfers carry no charge, and a run counts as held in reset when no reset cycle
-   moves the output by a quarter of a full step. The same run at ss_cold then kept the output
-   within 0.3 mV of zero until the release and gave a step error of 0.0040 %. On the records
-   of the first CI run, the comparison without the reset check gave 0.0079 % (ss_cold) and
-   0.0075 % (ss_hot).
+   their transfers carry no charge. The same run at ss_cold then kept the output within 0.3 mV
+   of zero until the release and gave a step error of 0.0040 %, so the 10 mV band stays. On
+   the records of the first CI run, the comparison without the reset check gave 0.0079 %
+   (ss_cold) and 0.0075 % (ss_hot).

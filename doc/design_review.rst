@@ -252,9 +252,11 @@ model) and from the schematic otherwise, unless another run is named.
      - A compared run that loses its reset release holds both outputs at 0, and the model
        would agree with it perfectly.
      - moderate
-     - The comparison is void unless no transfer before the release moves the transistor
-       output by a quarter of a full step, the first transfer after it moves the output by at
-       least half its ideal step, and the increments reach 80 % of a full step in both signs.
-     - model bench; tests/test_modelcompare.py (a run that never leaves reset, a release a
-       cycle early and a cycle late, an output moving in reset, increments that stay small).
-       Fixed.
+     - The comparison is void unless the transistor output stays within 10 mV of zero up to the
+       release, the first transfer after it moves the output by at least half its ideal step,
+       and the increments reach 80 % of a full step in both signs. The reset cycles of the
+       replay carry no charge (vid = vref with d = 1), because the network keeps transferring
+       in reset.
+     - model bench (0.32 mV at most in reset over the four corners of the CI run);
+       tests/test_modelcompare.py (a run that never leaves reset, a release a cycle early and a
+       cycle late, an output off centre in reset, increments that stay small). Fixed.

@@ -188,10 +188,14 @@ def icarus(directory, bench, arguments=(), parameters=()):
     return output
 
 
-def run_model(directory, parameters, pattern):
+def write_parameters(directory, parameters):
     directory.mkdir(parents=True, exist_ok=True)
     (directory / "model_parameters.svh").write_text(
         "".join(f"defparam dut.{name} = {value:.12g};\n" for name, value in parameters.items()))
+
+
+def run_model(directory, parameters, pattern):
+    write_parameters(directory, parameters)
     cycles = per_cycle(pattern)
     (directory / "stimulus.dat").write_text(
         "".join(f"{cycle} {level:.9f} {bit}\n" for cycle, (level, bit) in enumerate(cycles)))
@@ -203,9 +207,7 @@ def run_model(directory, parameters, pattern):
 
 
 def run_sfdr(directory, parameters):
-    directory.mkdir(parents=True, exist_ok=True)
-    (directory / "model_parameters.svh").write_text(
-        "".join(f"defparam dut.{name} = {value:.12g};\n" for name, value in parameters.items()))
+    write_parameters(directory, parameters)
     (directory / "sfdr_bits.dat").unlink(missing_ok=True)
     icarus(directory, SFDR_BENCH, parameters=[f"-P{SFDR_BENCH.stem}.CYCLES={spectrum.CYCLES}",
                                               f"-P{SFDR_BENCH.stem}.TONE_BIN={spectrum.TONE_BIN}"])

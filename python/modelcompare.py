@@ -2,7 +2,7 @@ import math
 
 FULL_STEP = 0.6          # V, a full-scale output step
 FIRST_COMPARED = 3       # transfers 1 and 2 after the release are left out
-HELD_SHARE = 0.25        # in reset, no transfer may move the output by this share of a full step
+RESET_BAND = 10e-3       # V, the output in reset
 RELEASE_SHARE = 0.5      # the first transfer must move by at least this share of its ideal step
 REACH_SHARE = 0.8        # the increments must reach this share of a full step in both signs
 
@@ -38,15 +38,10 @@ def compare(transistor, model, release, ideal_steps):
         raise CompareError(f"{transfers} transfers leave none to compare")
 
     # void runs
-    # The clocks and the network keep running in reset, and at the slow corners the reset
-    # switches let each transfer leave some tens of millivolts, so the output is judged by its
-    # steps, not by its level.
-    reset = sorted(cycle for cycle in measured if cycle <= release)
-    for before, after in zip(reset, reset[1:]):
-        moved = measured[after] - measured[before]
-        if abs(moved) >= HELD_SHARE * FULL_STEP:
-            raise CompareError(f"void run, the transistor output moved {moved * 1e3:+.1f} mV in "
-                               f"reset (cycle {before} to {after})")
+    held = [cycle for cycle in sorted(measured) if cycle <= release and abs(measured[cycle]) > RESET_BAND]
+    if held:
+        raise CompareError(f"void run, the transistor output is {measured[held[0]] * 1e3:+.1f} mV "
+                           f"in reset (cycle {held[0]})")
     first = measured[release + 1] - measured[release]
     if abs(first) < RELEASE_SHARE * abs(ideal_steps[0]):
         raise CompareError(f"void run, the transistor output moved {first * 1e3:+.1f} mV at the "

@@ -89,16 +89,13 @@ class CompareTest(unittest.TestCase):
         with self.assertRaisesRegex(modelcompare.CompareError, "void run, .* in reset"):
             modelcompare.compare(measured, modelled, RELEASE, steps)
 
-    def test_output_moving_in_reset_is_void(self):
-        measured, modelled, steps = replay()
-        measured["vout"][1] = 0.16
-        with self.assertRaisesRegex(modelcompare.CompareError, r"void run, .*\+160\.0 mV in reset"):
+    def test_output_off_centre_in_reset_is_void(self):
+        measured, modelled, steps = replay(held=0.012)
+        with self.assertRaisesRegex(modelcompare.CompareError, r"void run, .*\+12\.0 mV in reset"):
             modelcompare.compare(measured, modelled, RELEASE, steps)
 
-    def test_output_left_off_centre_by_reset_is_judged(self):
-        # tens of millivolts left by transfers in reset, as at the slow corners
-        measured, modelled, steps = replay(held=0.13)
-        measured["vout"][1] = 0.04
+    def test_output_near_centre_in_reset_is_judged(self):
+        measured, modelled, steps = replay(held=0.008)
         figures = modelcompare.compare(measured, modelled, RELEASE, steps)
         self.assertAlmostEqual(figures["step_error_pct"], 0.0, places=9)
 

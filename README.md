@@ -176,7 +176,7 @@ The tools are those of the machine: ngspice, Magic, Netgen, KLayout with its Pyt
 | ron | input_kohm, ref_kohm, reset_kohm | gate resistances, input gates swept over 0.6 to 1.2 V |
 | model | step_error_pct, out_peak_v, sfdr_db, the model's parameters | command bench (bin/modelbench), see below |
 
-The model bench starts four ngspice runs together, one thread each: the gain curve (.dc of the OTA and CMFB in the hold state, a bench-only servo holding the common mode), a characterization transient of ankercharge_core (12 transfers that keep the output within ±0.3 V), a step response, and the compared transient, ankercharge_core for 100 transfers with vid = 0.54 V·sin(2πn/100) held through each cycle and the bits of the ideal feed-forward loop (quantizer on u + 2·x1 + x2, x1 += 0.5(u − v), x2 += 0.5·x1) replayed from a file that the bench writes. The parameters come from the first three runs only. Icarus then runs the model from its own reset on the same inputs, bits and release (benches/model_replay_tb.sv), and python/modelcompare.py takes the worst difference of the per-transfer output increments over transfers 3 to 100, in % of the 0.6 V full step. The clocks and the network keep running in reset, so the two reset cycles take vid = vref with d = 1, and their transfers carry no charge. The comparison is void unless no transfer before the release moves the transistor output by a quarter of a full step, the first transfer after it moves the output by at least half its ideal step, and the increments reach beyond ±0.48 V. sfdr_db is a model figure: Icarus runs the same loop around the model with this corner's parameters for 65,536 cycles with a −6 dBFS tone on bin 73 (benches/model_sfdr_tb.sv), and python/spectrum.py takes the tone's power over the largest spur up to fs/256 in a Blackman-Harris spectrum.
+The model bench starts four ngspice runs together, one thread each: the gain curve (.dc of the OTA and CMFB in the hold state, a bench-only servo holding the common mode), a characterization transient of ankercharge_core (12 transfers that keep the output within ±0.3 V), a step response, and the compared transient, ankercharge_core for 100 transfers with vid = 0.54 V·sin(2πn/100) held through each cycle and the bits of the ideal feed-forward loop (quantizer on u + 2·x1 + x2, x1 += 0.5(u − v), x2 += 0.5·x1) replayed from a file that the bench writes. The parameters come from the first three runs only. Icarus then runs the model from its own reset on the same inputs, bits and release (benches/model_replay_tb.sv), and python/modelcompare.py takes the worst difference of the per-transfer output increments over transfers 3 to 100, in % of the 0.6 V full step. The clocks and the network keep running in reset, so the two reset cycles take vid = vref with d = 1, and their transfers carry no charge. The comparison is void unless the transistor output stays within 10 mV of zero up to the release, the first transfer after it moves the output by at least half its ideal step, and the increments reach beyond ±0.48 V. sfdr_db is a model figure: Icarus runs the same loop around the model with this corner's parameters for 65,536 cycles with a −6 dBFS tone on bin 73 (benches/model_sfdr_tb.sv), and python/spectrum.py takes the tone's power over the largest spur up to fs/256 in a Blackman-Harris spectrum.
 
 The transfer, settle, startup and model benches instantiate ankercharge_core and the loop bench the integrator cell, so they run the extracted core. ota_dc, loop_outputs, noise, clocks and ron simulate single blocks on their schematics, with the estimated wire loads.
 
