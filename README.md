@@ -141,7 +141,7 @@ Two commands set up and check a fresh machine:
 
 ```
 make typ     # the whole integrator at 1.8 V, 27 C, 5 MHz, for 100 cycles, with its core drawn and extracted
-make test    # the tests of the charge-sum, loop-gain, model-fit, comparison and spectrum code
+make test    # the tests of the charge-sum, loop-gain, model-fit, comparison and spectrum code, with both loop benches at tt
 ```
 
 The tools are those of the machine: ngspice, Magic, Netgen, KLayout with its Python module, Icarus Verilog 13 (iverilog, vvp), Python 3 with numpy, GNU make, patch, the SKY130 PDK under $PDK_ROOT, and `signoff`, which is required. `signoff run signoff/ankercharge.toml` runs every bench at every corner on the extracted core and judges each figure against the specification, and `signoff run signoff/ankercharge_integrator.toml` judges the drawn core alone (DRC, LVS, extraction and its phase margin). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) runs the tests, draws the core, runs `signoff run` on each configuration and prints the pending list, the wall and CPU time of each configuration, and the wall and CPU time of the whole run.
@@ -149,7 +149,7 @@ The tools are those of the machine: ngspice, Magic, Netgen, KLayout with its Pyt
 | Target | What it runs |
 |---|---|
 | make typ | draws the core, then the transfer bench at tt on its extraction |
-| make test | tests of the charge-sum, loop-gain, model-fit, comparison and spectrum code |
+| make test | tests of the charge-sum, loop-gain, model-fit, comparison and spectrum code, with both loop benches at tt |
 | make gds | draws build/gds/ankercharge_integrator.gds (never committed) |
 | make layout | draws and extracts the core and re-simulates the transfer bench at tt on the extraction |
 | make picture | renders doc/layout.png from the layout script |
