@@ -85,6 +85,11 @@ time is that of its compared transient (about 5 minutes a corner on this machine
 other benches running). The faults check took 7 min 1 s of the models configuration's wall
 time, most of it the two model runs of the model fault, one after the other.
 
+A later clean-clone run of the final code, after the reset check of the comparison was set
+back to its 10 mV band, took 19 min 17 s in all and 6,559 s user plus 31 s system. Its model
+bench printed cpu_s of 279 to 287 s per corner, and every figure of the model bench was the
+same as in the run above.
+
 Two cores
 ---------
 
