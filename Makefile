@@ -9,7 +9,7 @@ TRANSFER_RUNS := build/signoff/ankercharge.sim.transfer/spec
 PYTHON := python3
 GDS := build/gds/ankercharge_integrator.gds
 
-.PHONY: typ test corners mc crossings timing stimulus signoff gds layout picture model
+.PHONY: typ test corners mc crossings timing stimulus signoff gds layout picture model ctrl
 
 # the whole integrator at 1.8 V, 27 C, 5 MHz, 100 cycles, with its core drawn and extracted
 typ: gds
@@ -88,3 +88,13 @@ model: gds
 	  status=$$?; tail -n 6 $(RESULTS)/model/tt.log; exit $$status
 	bin/modelbench --defaults $(MODEL_RUN)/spec/model/tt model/ankercharge_model_defaults.svh \
 	  --run "make model, $(SIM) model --corner tt"
+
+# The controller as sky130_fd_sc_hd cells for the whole-IP transistor run, built and never committed
+CTRL := build/ctrl
+KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+ctrl:
+	@mkdir -p $(CTRL)
+	ln -sf $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(CTRL)/typical.lib
+	yosys -q -l $(CTRL)/yosys.log tools/ctrl_synth.ys
+	$(PYTHON) python/ctrlspice.py $(CTRL)/ankercharge_ctrl.json $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
+	  $(CTRL)/ankercharge_ctrl.spice --source "tools/ctrl_synth.ys on rtl/ankercharge_ctrl.sv"

@@ -70,7 +70,7 @@ module ankercharge_ctrl #(
       last_bit <= 1'b0;
       run_length <= '0;
       overload <= 1'b0;
-    end else if (!ready) begin
+    end else if (!ready || !enable_sync[1]) begin
       last_bit <= 1'b0;
       run_length <= '0;
       overload <= 1'b0;
