@@ -9,7 +9,7 @@ TRANSFER_RUNS := build/signoff/ankercharge.sim.transfer/spec
 PYTHON := python3
 GDS := build/gds/ankercharge_integrator.gds
 
-.PHONY: typ test corners mc crossings timing stimulus signoff gds layout picture model
+.PHONY: typ test corners mc crossings timing stimulus signoff gds layout picture model datasheet
 
 # the whole integrator at 1.8 V, 27 C, 5 MHz, 100 cycles, with its core drawn and extracted
 typ: gds
@@ -88,3 +88,16 @@ model: gds
 	  status=$$?; tail -n 6 $(RESULTS)/model/tt.log; exit $$status
 	bin/modelbench --defaults $(MODEL_RUN)/spec/model/tt model/ankercharge_model_defaults.svh \
 	  --run "make model, $(SIM) model --corner tt"
+
+# doc/datasheet.rst and its curves in doc/datasheet from a signoff run. matplotlib is installed
+# under build/ when python3 lacks it, and its cache is kept there, so the target also runs
+# with an empty HOME.
+RUN ?= build/signoff/ankercharge/spec
+RUN_LABEL ?= signoff run in $(RUN)
+PYLIB := $(abspath build/pylib)
+PLOT_ENV := PYTHONPATH=$(PYLIB) MPLBACKEND=Agg MPLCONFIGDIR=$(abspath build/matplotlib)
+datasheet:
+	@$(PLOT_ENV) $(PYTHON) -c 'import matplotlib' 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --no-cache-dir --no-warn-conflicts --disable-pip-version-check \
+	    --root-user-action=ignore --target $(PYLIB) matplotlib
+	$(PLOT_ENV) $(PYTHON) tools/datasheet.py $(RUN) --label "$(RUN_LABEL)"

@@ -22,9 +22,10 @@ def read_record(path):
     return records.read_table(path, COLUMNS, ChargeSumError)
 
 
-# FIGURES
+# FIT
 
-def compute_figures(record, skip=DEFAULT_SKIP):
+def fit(record, skip=DEFAULT_SKIP):
+    """Gain, offset and signed residual (C) of every fitted transfer, from transfer skip on."""
     rows = len(record["cycle"])
     if skip < 0:
         raise ChargeSumError(f"skip must not be negative, got {skip}")
@@ -79,15 +80,23 @@ def compute_figures(record, skip=DEFAULT_SKIP):
     gain = covariance / spread
     offset = mean_measured - gain * mean_ideal
 
-    residuals = [abs(y - (gain * x + offset)) for x, y in zip(ideal, measured)]
-    worst = max(range(count), key=residuals.__getitem__)
+    residuals = [y - (gain * x + offset) for x, y in zip(ideal, measured)]
+    return {"gain": gain, "offset": offset, "residuals": residuals, "first": skip,
+            "full_scale": full_scale, "ci": ci}
 
+
+# FIGURES
+
+def compute_figures(record, skip=DEFAULT_SKIP):
+    result = fit(record, skip)
+    residuals = [abs(value) for value in result["residuals"]]
+    worst = max(range(len(residuals)), key=residuals.__getitem__)
     return {
-        "charge_error_pct": 100 * residuals[worst] / full_scale,
-        "gain_error_pct": 100 * abs(gain - 1),
-        "offset_mv": 1000 * offset / ci,
+        "charge_error_pct": 100 * residuals[worst] / result["full_scale"],
+        "gain_error_pct": 100 * abs(result["gain"] - 1),
+        "offset_mv": 1000 * result["offset"] / result["ci"],
         "worst_transfer": skip + worst,
-        "transfers": count,
+        "transfers": len(residuals),
     }
 
 
