@@ -9,7 +9,7 @@ TRANSFER_RUNS := build/signoff/ankercharge.sim.transfer/spec
 PYTHON := python3
 GDS := build/gds/ankercharge_integrator.gds
 
-.PHONY: typ test corners mc crossings timing stimulus signoff gds layout picture model ctrl
+.PHONY: typ test corners mc crossings timing stimulus signoff gds layout picture model ctrl datasheet
 
 # the whole integrator at 1.8 V, 27 C, 5 MHz, 100 cycles, with its core drawn and extracted
 typ: gds
@@ -98,3 +98,16 @@ ctrl:
 	yosys -q -l $(CTRL)/yosys.log tools/ctrl_synth.ys
 	$(PYTHON) python/ctrlspice.py $(CTRL)/ankercharge_ctrl.json $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
 	  $(CTRL)/ankercharge_ctrl.spice --source "tools/ctrl_synth.ys on rtl/ankercharge_ctrl.sv"
+
+# doc/datasheet.rst and its curves in doc/datasheet from a signoff run. matplotlib is installed
+# under build/ when python3 lacks it, and its cache is kept there, so the target also runs
+# with an empty HOME.
+RUN ?= build/signoff/ankercharge/spec
+RUN_LABEL ?= signoff run in $(RUN)
+PYLIB := $(abspath build/pylib)
+PLOT_ENV := PYTHONPATH=$(PYLIB) MPLBACKEND=Agg MPLCONFIGDIR=$(abspath build/matplotlib)
+datasheet:
+	@$(PLOT_ENV) $(PYTHON) -c 'import matplotlib' 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --no-cache-dir --no-warn-conflicts --disable-pip-version-check \
+	    --root-user-action=ignore --target $(PYLIB) matplotlib
+	$(PLOT_ENV) $(PYTHON) tools/datasheet.py $(RUN) --label "$(RUN_LABEL)"
