@@ -225,6 +225,28 @@ module ctrl_tb;
     #(PERIOD * 0.6);
     rst_n = 1'b1;
     check_release("rst_n released again");
+
+    // en dropped during overload
+    input_level = BEYOND / VREF;
+    done = 1'b0;
+    for (cycle = 0; cycle < RECOVERY && !done; cycle = cycle + 1) begin
+      @(posedge clk);
+      #(LOOK);
+      done = (overload === 1'b1);
+    end
+    check(done, "overload did not rise a third time");
+    #(PERIOD * 0.3);
+    en = 1'b0;
+    input_level = 0.0;
+    repeat (DROP - 1) begin
+      @(posedge clk);
+      #(LOOK);
+      check(ready === 1'b1, "en low in overload: ready fell before the synchronizer passed en");
+    end
+    check_held("en low in overload: rst high and overload low from the third rising edge", 4);
+    #(PERIOD / 4);
+    en = 1'b1;
+    check_release("en raised after overload");
     repeat (50) @(posedge clk);
 
     $display("failures = %0d", failures);

@@ -447,3 +447,41 @@ The replayed run did not sit at zero in reset
    of zero until the release and gave a step error of 0.0040 %, so the 10 mV band stays. On
    the records of the first CI run, the comparison without the reset check gave 0.0079 %
    (ss_cold) and 0.0075 % (ss_hot).
+
+Controller
+----------
+
+The figures in this section are from ``signoff sim`` runs of ctrl_sim, ctrl_flow and the
+startup bench at tt, made while the controller was built. The startup bench runs the extracted
+core with the controller as the kit cells of ``make ctrl``.
+
+Overload stayed high for a cycle after en fell
+   The overload register was cleared while ready was low, and ready itself falls on the edge
+   after the synchronized en does. When en fell during an overload, rst rose with overload still
+   high for one cycle, which breaks the rule that overload is low while rst is high. ctrl_tb
+   runs that case and printed two failures on that RTL. The overload register is now also
+   cleared on the edge where the synchronized en is low, so both fall together with the rise of
+   rst.
+
+Synthesis picked low-power isolation cells
+   The first synthesis on the typical Liberty mapped two gates to lpflow_inputiso1p and
+   lpflow_isobufsrc, which belong to power-gated designs. ``make ctrl`` now excludes the lpflow
+   and probe cells in dfflibmap and abc, and the controller is 54 cells of the standard
+   kinds (15 flip-flops).
+
+The flow read the clock period as picoseconds
+   The stock flow passes the SDC's 200 to ABC as 200 ps, so synthesis in the flow sized for a
+   5 GHz clock. flow/config.mk sets ABC_CLOCK_PERIOD_IN_PS to 200000.
+
+The startup bench lost its run length after the transient
+   The window of the whole-IP supply current was set from a vector made before the transient,
+   which belongs to the plot of the operating point, so the measure had no window and the first
+   run was void. The bench now takes the run's length from its parameters after the transient.
+   The old bench's fallback for a common mode that never settles had the same fault and was
+   never reached.
+
+The controller's cells made the startup run four times longer
+   With the 54 cells in the netlist, ngspice took 344 s for the 40-cycle startup run at tt,
+   where the run with the bench driving rst took about 80 s in the clean-clone CI run. The run
+   is now 30 cycles (6 us), which still leaves 3 us after the release at 3.0 us and the last
+   2 us for the supply window.

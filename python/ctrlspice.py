@@ -23,18 +23,28 @@ def cell_ports(library_text):
 
 
 def net_names(module):
-    """A name for every bit: the port's own where there is one, else a public wire, else n<bit>."""
+    """A name for every bit: its port's where there is one, else its public wire's, else n<bit>."""
     names = {}
     for name, port in module["ports"].items():
         if len(port["bits"]) != 1:
             raise NetlistError(f"port {name} is a bus; the converter takes single-bit ports")
         names.setdefault(port["bits"][0], name)
-    for name, net in sorted(module["netnames"].items(), key=lambda item: item[1].get("hide_name", 0)):
+
+    for name, net in module["netnames"].items():
+        if net.get("hide_name"):
+            continue
         for index, bit in enumerate(net["bits"]):
-            if isinstance(bit, int) and bit not in names:
-                label = name if len(net["bits"]) == 1 else f"{name}_{index}"
-                names[bit] = re.sub(r"[^A-Za-z0-9_]", "_", label.lstrip("\\$")) if not net.get("hide_name") \
-                    else f"n{bit}"
+            label = name if len(net["bits"]) == 1 else f"{name}_{index}"
+            if isinstance(bit, int):
+                names.setdefault(bit, re.sub(r"[^A-Za-z0-9_]", "_", label))
+    for connections in (cell["connections"].values() for cell in module["cells"].values()):
+        for bits in connections:
+            for bit in bits:
+                if isinstance(bit, int):
+                    names.setdefault(bit, f"n{bit}")
+
+    if len(set(names.values())) != len(names):
+        raise NetlistError("two nets of the netlist would share a name")
     return names
 
 

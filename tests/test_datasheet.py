@@ -83,14 +83,14 @@ class DatasheetTest(unittest.TestCase):
 
     def test_missing_rows(self):
         table = datasheet.figure_table(self.specs, self.values, {})
-        for title in ("Settling to 0.05 %", "Controller bench failures", "Controller setup slack",
+        for title in ("Settling to 0.05 %", "Controller bench failures", "Controller setup slack, slow and fast",
                       "Supply current of the whole IP"):
             with self.subTest(title=title):
                 row = row_of(table, title)
                 self.assertEqual((row["min"], row["typ"], row["max"]),
                                  (datasheet.EMPTY, datasheet.NOT_IN_RUN, datasheet.EMPTY))
-        logic = row_of(table, "Controller hold slack")
-        self.assertEqual((logic["view"], logic["judged"]), ("gate-level flow", "tt"))
+        logic = row_of(table, "Controller hold slack, slow and fast")
+        self.assertEqual((logic["view"], logic["judged"]), ("routed", "tt"))
 
     def test_missing_rows_in_the_document(self):
         pictures = {name: datasheet.PICTURES / f"{name}.png" for name in

@@ -43,11 +43,6 @@ MORE_ROWS = [
     ("clock_nonoverlap_max", "Clock non-overlap, largest", "ns", "{:.2f}", "schematic"),
     ("clock_supply", "Clock block supply current", "uA", "{:.1f}", "schematic"),
     ("noise_known_answer", "Noise bench against kT/C", "%", "{:.2f}", "schematic"),
-    ("logic_bench", "Controller bench failures", "", "{:.0f}", "RTL"),
-    ("logic_reset", "Controller outputs unknown after reset", "", "{:.0f}", "RTL"),
-    ("logic_setup", "Controller setup slack", "ns", "{:.2f}", "gate-level flow"),
-    ("logic_hold", "Controller hold slack", "ns", "{:.2f}", "gate-level flow"),
-    ("logic_route", "Controller routing, DRC and antenna violations", "", "{:.0f}", "gate-level flow"),
 ]
 PRESENTATION = {row: (title.replace(" (stretch)", "").replace("+-", "±"), unit, style, view)
                 for row, title, unit, style, view in results_table.ROWS + MORE_ROWS}

@@ -15,8 +15,10 @@ ROWS = [
     ("ota_gain", "OTA gain over +-0.6 V", "dB", "{:.1f}", "schematic"),
     ("phase_margin", "Differential phase margin", "deg", "{:.1f}", "extracted"),
     ("cmfb_phase_margin", "CMFB phase margin", "deg", "{:.1f}", "extracted"),
-    ("startup", "Start-up to 10 mV", "us", "{:.2f}", "extracted"),
+    ("startup", "Start-up to 10 mV", "us", "{:.2f}", "extracted, controller as kit cells"),
     ("supply_current", "Supply current", "uA", "{:.0f}", "extracted"),
+    ("startup.supply_ua", "Supply current of the whole IP, with the controller", "uA", "{:.0f}",
+     "extracted, controller as kit cells"),
     ("noise", "Input noise estimate (stretch)", "uVrms", "{:.0f}", "schematic"),
     ("output_swing", "Largest differential output", "V", "{:.3f}", "extracted"),
     ("input_gate_ron", "Input gate Ron, 0.6 to 1.2 V", "kohm", "{:.2f}", "schematic"),
@@ -29,6 +31,11 @@ ROWS = [
     ("model_agreement", "Model step error, replayed tone", "% FS", "{:.4f}", "model against extracted"),
     ("model_swing", "Largest output, replayed tone", "V", "{:.3f}", "extracted"),
     ("sfdr", "SFDR of the modulator (stretch)", "dB", "{:.1f}", "model"),
+    ("logic_bench", "Controller bench failures", "", "{:.0f}", "RTL and model"),
+    ("logic_reset", "Unknown outputs after reset", "", "{:.0f}", "RTL and gate-level"),
+    ("logic_setup", "Controller setup slack, slow and fast", "ns", "{:.2f}", "routed"),
+    ("logic_hold", "Controller hold slack, slow and fast", "ns", "{:.3f}", "routed"),
+    ("logic_route", "Controller DRC and antenna violations", "", "{:.0f}", "routed"),
 ]
 # model parameters, as the model bench prints them at each corner
 PARAMETERS = [
@@ -45,10 +52,15 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def main(path):
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    from datasheet import supply_figures
+
     values = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
             values[(record["row"], record["where"])] = float(record["value"])
+    for corner, value in supply_figures(Path(path).parent).items():
+        values[("startup.supply_ua", corner)] = value
     print("| Figure | Unit | View | " + " | ".join(CORNERS) + " |")
     print("|---|---|---|" + "---|" * len(CORNERS))
     for row, title, unit, style, view in ROWS:

@@ -22,7 +22,7 @@ The transfer is built so that its error is linear. The input and reference switc
  ankercharge_integrator = network + cmfb + ota, drawn as one cell
 ```
 
-ankercharge_core (circuits/ankercharge_core.spice) holds the bias, the integrator core and the clocks as instances. The integrator core, ankercharge_integrator (circuits/integrator.spice), holds the OTA, the CMFB and the network, and is drawn and extracted as one cell. The controller that will drive rst and watch d for overload is not built yet.
+ankercharge_core (circuits/ankercharge_core.spice) holds the bias, the integrator core and the clocks as instances. The integrator core, ankercharge_integrator (circuits/integrator.spice), holds the OTA, the CMFB and the network, and is drawn and extracted as one cell. ankercharge (circuits/ankercharge.spice) adds the controller, ankercharge_ctrl (rtl/ankercharge_ctrl.sv), which sequences reset and enable and flags overload. Its cell netlist is synthesized from the RTL by `make ctrl` and is never committed.
 
 | Block | File | Function |
 |---|---|---|
@@ -32,6 +32,9 @@ ankercharge_core (circuits/ankercharge_core.spice) holds the bias, the integrato
 | ankercharge_network | circuits/network.spice | transfer gates, NMOS right-plate switches, Cs and Ci in 0.5 pF cap_mim_m3_1 units, reset switches |
 | ankercharge_integrator | circuits/integrator.spice, layout/core.py | the OTA, CMFB and network wired as one cell, the drawn core |
 | ankercharge_clocks | circuits/clocks.spice | cross-coupled NAND phase generator, φ1-transparent latches for d and rst, reference gating, drivers |
+| ankercharge_core | circuits/ankercharge_core.spice | bias, integrator core and clocks, instances only |
+| ankercharge_ctrl | rtl/ankercharge_ctrl.sv | reset and enable sequence and overload flag, synthesizable SystemVerilog; build/ctrl/ankercharge_ctrl.spice is its sky130_fd_sc_hd netlist |
+| ankercharge | circuits/ankercharge.spice | ankercharge_core and ankercharge_ctrl on one supply, instances only |
 
 The schematics of the drawn blocks hold devices only. Every device drawn as more than one finger carries nf, so the schematic and the extraction use the same model bins. The estimated wire loads of the drawn blocks are in benches/wire_loads.inc, which only the benches that simulate one of those blocks alone on its schematic instantiate.
 
@@ -49,6 +52,26 @@ The schematics of the drawn blocks hold devices only. Every device drawn as more
 | d | input | modulator bit, decided during φ1 and taken when φ1 falls |
 | rst | input | integrator reset, active high |
 | voutp, voutn | output | vcmo common mode, ±0.6 V differential |
+
+## Controller
+
+ankercharge replaces the core's rst with rst_n and en, and adds ready and overload. The controller runs on the IP's clock and vdd.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 5 MHz, high is φ1 |
+| d | input | the modulator bit, which the controller samples on the falling edge of clk, as the core does |
+| rst_n | input | reset, active low, asserted asynchronously |
+| en | input | enable |
+| ready | output | high once the hold after rst_n and en has ended |
+| overload | output | high while the last 32 or more sampled bits are equal |
+
+- rst_n low sets rst high and ready and overload low at once. Its release and en pass a two-stage synchronizer on the rising edge of clk, and both stages count within the hold, so rst falls and ready rises on the 8th rising edge after rst_n and en are both high (3.0 us in the startup bench).
+- When en falls, rst rises on the third rising edge after it (two synchronizer stages and the ready register).
+- overload rises when the 32nd equal bit in a row is sampled and falls at the first bit that differs. It is low while rst is high. It never resets the integrator, because a steady input near full scale gives long runs of equal bits and is valid.
+- rst, ready and overload change only on the rising edge of clk (the start of φ1), so rst reaches the core's φ1 latch early in the phase.
+
+`make ctrl` synthesizes the RTL with Yosys (tools/ctrl_synth.ys) on the typical sky130_fd_sc_hd Liberty, and python/ctrlspice.py writes build/ctrl/ankercharge_ctrl.spice with the kit's cell subcircuits in their own port order (VPWR and VPB on vdd, VGND and VNB on vss). The netlist has 54 cells, 15 of them flip-flops. model/ankercharge.sv is the view that chip simulations instantiate: the controller's RTL around ankercharge_model, with the ports of ankercharge. The flow in flow/ places and routes the controller on sky130hd with the stock OpenROAD flow.
 
 ## Layout
 
@@ -88,8 +111,12 @@ model/ankercharge_model_defaults.svh holds the parameters that a chip simulation
 | LVS | match (Magic and Netgen through signoff); a flipped Ci unit is a planted fault that LVS refuses |
 | Extraction | capacitance only, `signoff extract`; the locked rows run on it wherever a bench instantiates the core |
 | Model | model/ankercharge_model.sv, real-number SystemVerilog of ankercharge_core (see Model); its parameters come from block runs at each corner in the model bench, and its defaults from `make model` at tt |
-| Controller | not built, listed in signoff/pending |
-| Datasheet | not built; this README holds the figures |
+| Chip-simulation view | model/ankercharge.sv, the controller's RTL around ankercharge_model, with the ports of ankercharge |
+| Controller RTL | rtl/ankercharge_ctrl.sv, judged by ctrl_sim (self-checking bench around the model, and the reset test on the RTL and on the gate netlist) |
+| Controller cells | build/ctrl/ankercharge_ctrl.spice from `make ctrl`, 54 sky130_fd_sc_hd cells, simulated in ngspice by the startup bench |
+| Controller layout | the stock OpenROAD flow on sky130hd (ctrl_flow), routed in build/flow and never committed; timed at the slow and fast Liberty corners with a 5 % derate |
+| Whole IP in transistors | circuits/ankercharge.spice, the extracted core with the controller's cells, in the startup bench at every corner |
+| Datasheet | doc/datasheet.rst with its curves in doc/datasheet/, made by `make datasheet` from the records of a sign-off run |
 
 ## Results
 
