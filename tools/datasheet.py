@@ -605,9 +605,11 @@ def render(label, specs, corners, values, supply, pictures, origin=None, documen
         "the fall of clk. The controller samples d on the same edge.",
         "Asserting rst_n sets rst high and ready and overload low at once, without a clock edge. "
         "While rst_n or en is low, rst stays high and holds the differential output at zero. Once "
-        "both are high, rst falls and ready rises on the 8th rising edge of clk, and the "
-        "synchronizer stages on rst_n count within these edges. The startup bench releases rst_n "
-        "with en high at 1.5 us, so that edge comes at 3.0 us.",
+        "both are high, rst falls and ready rises on the 8th rising edge of clk, and the two "
+        "synchronizer stages that the release and en pass count within these edges. The startup "
+        "bench releases rst_n with en high at 1.5 us, so that edge comes at 3.0 us. When en falls, "
+        "rst rises on the third rising edge after it (two synchronizer stages and the ready "
+        "register).",
         "::\n\n" + "\n".join("   " + line for line in RESET_WAVES.splitlines()),
         "overload rises when the 32nd equal bit in a row is sampled and falls at the first bit that "
         "differs. It is low while rst is high. Overload does not reset the integrator, because a "
@@ -628,9 +630,14 @@ def render(label, specs, corners, values, supply, pictures, origin=None, documen
             "- model against extracted: the real-number model, with the parameters of that corner, "
             "against the replayed transient of the extracted core",
             "- model: the real-number model alone",
-            "- RTL and gate-level flow: the controller's Icarus bench and its OpenROAD flow, judged "
-            "once and listed at tt",
+            "- extracted, controller as kit cells: the startup bench, which runs ankercharge with "
+            "the extracted core and the controller's sky130_fd_sc_hd netlist from its RTL",
+            "- RTL and model, RTL and gate-level: the controller's Icarus benches, around the model "
+            "and on the RTL and its gate netlist",
+            "- routed: the controller through the stock OpenROAD flow, timed at the slow and fast "
+            "Liberty corners",
         ]),
+        "The controller's rows are judged once and listed at tt.",
         list_table(f"Figures of the {label}",
                    ["Figure", "Judged at", "Min", "Typ (tt)", "Max", "Limit", "Unit", "View"],
                    table, [26, 14, 9, 9, 9, 11, 7, 15]),

@@ -168,15 +168,15 @@ Two commands set up and check a fresh machine:
 
 ```
 make typ     # the whole integrator at 1.8 V, 27 C, 5 MHz, for 100 cycles, with its core drawn and extracted
-make test    # the tests of the charge-sum, loop-gain, model-fit, comparison and spectrum code, with both loop benches at tt
+make test    # the tests of the measurement, netlist and datasheet code, with both loop benches at tt
 ```
 
-The tools are those of the machine: ngspice, Magic, Netgen, KLayout with its Python module, Icarus Verilog 13 (iverilog, vvp), Python 3 with numpy, GNU make, patch, the SKY130 PDK under $PDK_ROOT, and `signoff`, which is required. `signoff run signoff/ankercharge.toml` runs every bench at every corner on the extracted core and judges each figure against the specification, and `signoff run signoff/ankercharge_integrator.toml` judges the drawn core alone (DRC, LVS, extraction and its phase margin). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) runs the tests, draws the core, runs `signoff run` on each configuration and prints the pending list, the wall and CPU time of each configuration, and the wall and CPU time of the whole run.
+The tools are those of the machine: ngspice, Magic, Netgen, KLayout with its Python module, Icarus Verilog 13 (iverilog, vvp), Yosys with read_slang, OpenROAD with the stock flow under $FLOW_HOME, Python 3 with numpy, GNU make, patch, the SKY130 PDK under $PDK_ROOT, and `signoff`, which is required. `make datasheet` installs matplotlib from the Python package registry into build/pylib when it is missing. `signoff run signoff/ankercharge.toml` runs every bench at every corner on the extracted core and judges each figure against the specification, and `signoff run signoff/ankercharge_integrator.toml` judges the drawn core alone (DRC, LVS, extraction and its phase margin). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) runs the tests, draws the core, synthesizes the controller's cell netlist, runs `signoff run` on each configuration, makes the datasheet again from that run's records, and prints the pending list, the wall and CPU time of each configuration, and the wall and CPU time of the whole run.
 
 | Target | What it runs |
 |---|---|
 | make typ | draws the core, then the transfer bench at tt on its extraction |
-| make test | tests of the charge-sum, loop-gain, model-fit, comparison and spectrum code, with both loop benches at tt |
+| make test | tests of the charge-sum, loop-gain, model-fit, comparison, spectrum, controller-bench, flow-report, netlist and datasheet code, with both loop benches at tt |
 | make gds | draws build/gds/ankercharge_integrator.gds (never committed) |
 | make layout | draws and extracts the core and re-simulates the transfer bench at tt on the extraction |
 | make picture | renders doc/layout.png from the layout script |
@@ -186,6 +186,8 @@ The tools are those of the machine: ngspice, Magic, Netgen, KLayout with its Pyt
 | make timing | CPU time of one transfer run at ss_cold, extracted and on the schematic, in results/timing |
 | make model | the model bench at tt (log in results/model), then model/ankercharge_model_defaults.svh from its parameters |
 | make stimulus | rewrites tests/cases/transfer_stimulus.inc from its script |
+| make ctrl | synthesizes the controller and writes build/ctrl/ankercharge_ctrl.spice and its gate netlist (never committed) |
+| make datasheet | doc/datasheet.rst and its curves from the records of a sign-off run (RUN, default build/signoff/ankercharge/spec, and RUN_LABEL) |
 | make signoff | `signoff run` on both configurations |
 
 ## Benches
@@ -197,15 +199,17 @@ The tools are those of the machine: ngspice, Magic, Netgen, KLayout with its Pyt
 | ota_dc | gain_db, gain_full_db | OTA, CMFB, bias and clocks with the clock running, output stepped from −1 V to +1 V by a bench servo; gain_db over ±0.6 V, gain_full_db over the whole staircase |
 | loop | pm_diff_deg, pm_cm_deg | command bench (bin/loopgain): double injection at the input-pair gates and the controlled sinks' gates of a copy of the integrator netlist, in both switch states |
 | loop_outputs | pm_diff_deg, pm_cm_deg | the same loops broken at the OTA outputs and the CMFB control node on the schematic; `make test` holds both break places within 1 degree of each other |
-| startup | settle_us | 1 us supply ramp, rst released at 3.1 us by the bench |
+| startup | settle_us, supply_ua | ankercharge (extracted core and the controller's cells) after a 1 us supply ramp, rst_n and en released at 1.5 us; void unless rst falls and ready rises within 10 ns of the 8th rising clock edge and the first transfer moves the output by its own step within 1 %; supply_ua is the whole IP's mean vdd current over the last 2 us |
 | noise | input_uvrms, kt_c_error_pct | .noise of the differential voltage across Cs in the transfer and sampling states, the sampling part never below 2kT/Cs, added in power, with a resistor on 1 pF at 85 C as its known answer; an estimate |
 | clocks | nonoverlap_ns, advance_ns, edge_ns, bit_errors, supply_ua | clocks with the network and CMFB as its load, d toggling just after clk rises |
 | ron | input_kohm, ref_kohm, reset_kohm | gate resistances, input gates swept over 0.6 to 1.2 V |
 | model | step_error_pct, out_peak_v, sfdr_db, the model's parameters | command bench (bin/modelbench), see below |
+| ctrl_sim | failures, unknown_outputs | command bench with no corners (bin/ctrlsim): benches/ctrl_tb.sv runs model/ankercharge.sv in the feed-forward loop through power-up, en dropped and raised, rst_n between edges, a −6 dBFS tone for 2,000 cycles, 100 cycles beyond full scale and its recovery, and en dropped during overload; benches/ctrl_reset_tb.sv checks rst, ready and overload for X or Z after every clock edge from the assertion of rst_n, on the RTL and on the gate netlist with the kit's cell models |
+| ctrl_flow | setup_slack_ns, hold_slack_ns, violations | command bench with no corners (bin/ctrlflow): the stock OpenROAD flow on sky130hd from flow/config.mk and flow/constraint.sdc (200 ns clock, derate 0.95 early and 1.05 late), then the final database timed with the slow and with the fast Liberty alone; violations is the detailed router's DRC count plus the antenna count |
 
 The model bench starts four ngspice runs together, one thread each: the gain curve (.dc of the OTA and CMFB in the hold state, a bench-only servo holding the common mode), a characterization transient of ankercharge_core (12 transfers that keep the output within ±0.3 V), a step response, and the compared transient, ankercharge_core for 100 transfers with vid = 0.54 V·sin(2πn/100) held through each cycle and the bits of the ideal feed-forward loop (quantizer on u + 2·x1 + x2, x1 += 0.5(u − v), x2 += 0.5·x1) replayed from a file that the bench writes. The parameters come from the first three runs only. Icarus then runs the model from its own reset on the same inputs, bits and release (benches/model_replay_tb.sv), and python/modelcompare.py takes the worst difference of the per-transfer output increments over transfers 3 to 100, in % of the 0.6 V full step. The clocks and the network keep running in reset, so the two reset cycles take vid = vref with d = 1, and their transfers carry no charge. The comparison is void unless the transistor output stays within 10 mV of zero up to the release, the first transfer after it moves the output by at least half its ideal step, and the increments reach beyond ±0.48 V. sfdr_db is a model figure: Icarus runs the same loop around the model with this corner's parameters for 65,536 cycles with a −6 dBFS tone on bin 73 (benches/model_sfdr_tb.sv), and python/spectrum.py takes the tone's power over the largest spur up to fs/256 in a Blackman-Harris spectrum.
 
-The transfer, settle, startup and model benches instantiate ankercharge_core and the loop bench the integrator cell, so they run the extracted core. ota_dc, loop_outputs, noise, clocks and ron simulate single blocks on their schematics, with the estimated wire loads.
+The transfer, settle and model benches instantiate ankercharge_core, the startup bench ankercharge, and the loop bench the integrator cell, so they run the extracted core. ota_dc, loop_outputs, noise, clocks and ron simulate single blocks on their schematics, with the estimated wire loads.
 
 Every transient bench (transfer, settle, ota_dc, startup, clocks) starts in reset with clk high from an operating point that must converge. The loop and noise benches hold the switch gate lines in the state they measure and solve its operating point directly, and ron solves DC points. In every bench a failed operating point stops the run with an error instead of falling back to a transient start.
 
@@ -219,9 +223,12 @@ Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of t
 | p1_taps_swapped | the p1a and p1 drivers take each other's tap, so bottom-plate sampling is lost | model bench at tt, model_agreement missed (0.303 % in the CI run) |
 | d_latch_inverted | the d latch passes d instead of its inverse, so the bit is inverted | settle bench at tt, void run (no time_ns) |
 | flipped_ci_unit | one Ci unit drawn with its bottom plate on a summing node | LVS of signoff/ankercharge_integrator.toml |
+| overload_raises_rst | the controller's rst also follows overload, so a steady input near full scale resets the integrator | logic_bench row, ctrl_sim |
+| hold_never_ends | the hold counter is compared with the whole hold, which its three bits never reach, so rst never falls | startup bench at tt on the rebuilt cell netlist, void run (no settle_us) |
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, generated by tools/datasheet.py from a sign-off run, with its curves in doc/datasheet/
 - doc/design_review.rst: the findings of the design reviews and how each is covered
 - doc/design_notes.rst: design failures met so far, with cause and fix
 - doc/ci_budget.rst: measured run times behind the CI budget
