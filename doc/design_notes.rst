@@ -484,4 +484,11 @@ The controller's cells made the startup run four times longer
    With the 54 cells in the netlist, ngspice took 344 s for the 40-cycle startup run at tt,
    where the run with the bench driving rst took about 80 s in the clean-clone CI run. The run
    is now 30 cycles (6 us), which still leaves 3 us after the release at 3.0 us and the last
-   2 us for the supply window.
+   2 us for the supply window. In the first clean-clone CI run with the controller the four
+   startup runs and the two of the planted hold fault still took about 30 CPU minutes, so we
+   ran the bench's deck of that run again on its own with reltol 1e-3 instead of 1e-4. At tt
+   it took 129 s instead of 257 s and gave the same settle_us (0.999 us), a supply_ua of
+   349.51 against 349.63 uA, rst falling 0.25 ns earlier and a first-step error of 0.093 %
+   against 0.090 %. At ss_cold it took 117 s and gave the same settle_us (3.299 us),
+   339.11 against 339.24 uA and 0.064 against 0.065 %. The bench now runs at reltol 1e-3.
+   KLU saved 15 % at reltol 1e-4 and nothing at 1e-3, so it is not used.

@@ -7,9 +7,10 @@ specification and the locked limits. A second reading of the plan later added fo
 changed plan, with the drawn core, five (R20 to R24). A review of the drawn core and of the plan
 for the model and the controller added the last five (R25 to R29). The table keeps each fault that
 held, the fix now in the design, and the run or test that covers it. Figures are from the
-``signoff run`` of the clean-clone CI run of 2026-12-25, made after the layout repair of R25,
-from the extracted core where the bench instantiates it (transfer, settle, startup, loop,
-model) and from the schematic otherwise, unless another run is named.
+``signoff run`` of the clean-clone CI run of 2026-12-25 with the controller in place, from the
+extracted core where the bench instantiates it (transfer, settle, startup, loop, model) and
+from the schematic otherwise, unless another run is named. The startup bench runs the extracted
+core with the controller's cells.
 
 .. list-table::
    :header-rows: 1
@@ -43,8 +44,9 @@ model) and from the schematic otherwise, unless another run is named.
      - d and rst pass through latches transparent only while φ1 is high, inside the clocks
        block.
      - clocks bench with d toggling just after clk rises (own row clock_bit, 0 errors at every
-       corner and at ff, 0 C, 1.98 V). The startup run with the controller in place waits for
-       the controller, which is listed in signoff/pending.
+       corner and at ff, 0 C, 1.98 V). The startup bench runs the controller's cells, whose rst
+       changes on the rising edge of clk, and the first transfer after the release moved the
+       output by its own step within 0.07 to 0.11 % at every corner. Met.
    * - R4
      - Finite gain leaves Cs·vout/A on Cs each transfer. It follows the integrator state, so
        the fit cannot remove it, and a flat 60 dB spends twice its error allocation.
@@ -67,7 +69,7 @@ model) and from the schematic otherwise, unless another run is named.
      - serious
      - Reset ties vcmfb to vbcm, and every bench starts in reset with clk high. Each bench runs
        ``optran 1 1 1 0 0 0`` before ``op`` so that a failed operating point is an error.
-     - Every bench log prints op_converged; startup row (3.70 us worst, at ss_hot, limit 5 us).
+     - Every bench log prints op_converged; startup row (3.40 us worst, at ss_hot, limit 5 us).
    * - R7
      - A 100-cycle staircase cut at 32 cycles covers a third of the input range and hides
        even-order error.
@@ -100,9 +102,9 @@ model) and from the schematic otherwise, unless another run is named.
    * - R11
      - A 16-cycle controller hold releases reset after the 5 us startup window.
      - moderate
-     - 8-cycle hold from a release at 1.5 us; until the controller exists the startup bench
-       releases rst at 3.1 us itself.
-     - startup row (3.70 us worst). The run with the controller waits for the controller.
+     - 8-cycle hold from a release at 1.5 us, so rst falls at 3.0 us.
+     - startup bench with the controller's cells at every corner: rst fell and ready rose
+       within 1 ns of the 8th rising edge, and the row reads 3.40 us at worst (ss_hot). Met.
    * - R12
      - kT/C and current-source noise together exceed the 180 uVrms stretch row.
      - moderate
@@ -116,7 +118,9 @@ model) and from the schematic otherwise, unless another run is named.
      - serious
      - Overload becomes a flag only; the integrator is reset only through rst_n or en. A
        controller test holds d constant for 100 cycles and expects no rst pulse.
-     - Not built yet: the rule stands in signoff/pending under the controller.
+     - ctrl_sim: ctrl_tb holds an input beyond full scale for 100 cycles and checks overload
+       at the 32nd equal bit and no rst pulse (0 failures). The planted fault
+       overload_raises_rst, whose rst also follows overload, fails logic_bench. Met.
    * - R14
      - In the second-order modulator the first integrator leaves its ±0.6 V swing (about
        −0.06 to 1.02 V differential for a 0.48 V input), where the cascodes leave saturation,
@@ -236,8 +240,12 @@ model) and from the schematic otherwise, unless another run is named.
      - The startup bench records when rst falls and ready rises, and is void unless both
        happen on the 8th rising edge after rst_n and en rise and the next transfer moves the
        output by its expected step within 1 %.
-     - The startup run with the controller's cells. Not built yet, listed in signoff/pending
-       with the controller.
+     - startup bench on ankercharge with the controller's cells at every corner: rst fell and
+       ready rose within 1 ns of the 8th rising edge, and the first transfer after it was its
+       own step within 0.07 to 0.11 %. The planted fault hold_never_ends compares the hold
+       counter with the whole hold, which its three bits never reach, and rebuilds the cell
+       netlist. The startup bench at tt then printed ``row startup, not measured`` in the faults
+       check, while the common mode still settled. Fixed.
    * - R28
      - A model bench that used committed parameters at tt would judge the model on figures
        made before the last change to the core (the gain repair alone moves k by 0.36 %).

@@ -120,7 +120,7 @@ model/ankercharge_model_defaults.svh holds the parameters that a chip simulation
 
 ## Results
 
-The tables were printed by tools/results_table.py from the `signoff run signoff/ankercharge.toml` of the clean-clone CI run of 2026-12-25 on this design, which ended in SIGNOFF OPEN with every unmet item listed in signoff/pending. The View column says where each figure comes from. "extracted" figures come from benches that instantiate the integrator core, which ran its extracted netlist (capacitance only) with the bias and clocks blocks on their schematics. "schematic" figures come from single-block benches with estimated wire loads. "model against extracted" is the model bench's comparison of the model, with its parameters from that corner's block runs, against the replayed transient of the extracted core, and "model" is a figure of the model alone. signoff's own table marks every row "on the schematic", because the undrawn bias and clocks blocks run from their schematics in the same benches; the run's netlists folder holds the extracted core it used.
+The tables were printed by tools/results_table.py from the `signoff run signoff/ankercharge.toml` of the clean-clone CI run of 2026-12-25 with the controller in place, which ended in SIGNOFF PASS. The noise row is a stretch row, so its miss gates nothing, and it stays listed in signoff/pending. The View column says where each figure comes from. "extracted" figures come from benches that instantiate the integrator core, which ran its extracted netlist (capacitance only) with the bias and clocks blocks on their schematics. "schematic" figures come from single-block benches with estimated wire loads. "extracted, controller as kit cells" comes from the startup bench, which runs ankercharge with the extracted core and the controller's sky130_fd_sc_hd netlist. "model against extracted" is the model bench's comparison of the model, with its parameters from that corner's block runs, against the replayed transient of the extracted core,, and "model" is a figure of the model alone. The controller's rows come from its Icarus benches on the RTL with the model (and the reset test also on the gate netlist) and from the routed controller, and are judged once, at tt. The whole IP's supply current is the startup bench's mean vdd current over its last 2 us with ready high, beside the locked supply row of the transfer bench, which measures the core alone. signoff's own table marks every row "on the schematic", because the undrawn bias and clocks blocks run from their schematics in the same benches; the run's netlists folder holds the extracted core it used.
 
 | Figure | Unit | View | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -130,8 +130,9 @@ The tables were printed by tools/results_table.py from the `signoff run signoff/
 | OTA gain over +-0.6 V | dB | schematic | 66.5 | 67.6 | 62.9 | 64.4 |
 | Differential phase margin | deg | extracted | 76.3 | 76.9 | 77.7 | 75.6 |
 | CMFB phase margin | deg | extracted | 87.7 | 82.9 | 86.3 | 88.7 |
-| Start-up to 10 mV | us | extracted | 1.00 | 3.50 | 3.70 | 0.90 |
+| Start-up to 10 mV | us | extracted, controller as kit cells | 1.00 | 3.30 | 3.40 | 0.90 |
 | Supply current | uA | extracted | 348 |  |  |  |
+| Supply current of the whole IP, with the controller | uA | extracted, controller as kit cells | 350 | 339 | 340 | 360 |
 | Input noise estimate (stretch) | uVrms | schematic |  |  | 192 | 221 |
 | Largest differential output | V | extracted | 0.546 | 0.549 | 0.529 | 0.549 |
 | Input gate Ron, 0.6 to 1.2 V | kohm | schematic | 0.78 | 1.84 | 1.34 | 0.42 |
@@ -141,26 +142,31 @@ The tables were printed by tools/results_table.py from the `signoff run signoff/
 | Clock advance | ns | schematic | 1.27 | 1.78 | 1.86 | 1.04 |
 | Slowest gate edge | ns | schematic | 0.46 | 0.63 | 0.67 | 0.41 |
 | Bit errors on the reference lines |  | schematic | 0 | 0 | 0 | 0 |
-| Model step error, replayed tone | % FS | model against extracted | 0.0066 | 0.0040 | 0.0038 | 0.0094 |
+| Model step error, replayed tone | % FS | model against extracted | 0.0066 | 0.0039 | 0.0039 | 0.0094 |
 | Largest output, replayed tone | V | extracted | 0.361 | 0.361 | 0.361 | 0.360 |
-| SFDR of the modulator (stretch) | dB | model | 80.1 | 82.2 | 83.4 | 84.2 |
+| SFDR of the modulator (stretch) | dB | model | 81.1 | 82.9 | 82.6 | 82.1 |
+| Controller bench failures |  | RTL and model | 0 |  |  |  |
+| Unknown outputs after reset |  | RTL and gate-level | 0 |  |  |  |
+| Controller setup slack, slow and fast | ns | routed | 58.33 |  |  |  |
+| Controller hold slack, slow and fast | ns | routed | 0.162 |  |  |  |
+| Controller DRC and antenna violations |  | routed | 0 |  |  |  |
 
 | Model parameter | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| k, transfer ratio |  | 0.49961 | 0.49969 | 0.49964 | 0.49954 |
-| vos, offset per transfer | mV | 0.009 | 0.002 | 0.002 | 0.015 |
+| k, transfer ratio |  | 0.49961 | 0.49969 | 0.49965 | 0.49954 |
+| vos, offset per transfer | mV | 0.010 | 0.002 | 0.002 | 0.015 |
 | A(0), OTA gain at the centre | dB | 69.2 | 69.7 | 68.7 | 68.0 |
 | Clip, negative | V | -1.000 | -1.000 | -0.931 | -1.000 |
 | Clip, positive | V | 1.000 | 1.000 | 0.931 | 1.000 |
 | Slew rate | V/us | 64.2 | 50.6 | 50.9 | 76.1 |
 | Settling time constant | ns | 4.75 | 5.38 | 6.27 | 4.56 |
-| Characterization fit residual | mV | 0.065 | 0.039 | 0.039 | 0.079 |
+| Characterization fit residual | mV | 0.067 | 0.039 | 0.039 | 0.079 |
 
 The model parameters come from the model bench at each corner: the gain curve from a .dc sweep of the OTA and CMFB schematics, k and vos from the characterization transient of the extracted core, and the slew rate and time constant from its step response. The ss_hot clip lies at ±0.931 V, where the gain falls below 40 dB; the other corners keep 40 dB to the end of the sweep. R is 0.5 at every corner.
 
-The same run gave these mismatch figures (20 fixed-seed samples, 32 cycles, ss_cold, extracted core): worst charge error 0.0103 % of full scale, and untrimmed output offset from −1.93 to +1.32 mV per transfer. The noise bench's known-answer case (a resistor on 1 pF at 85 C) read 0.54 % from kT/C. The drawn core alone (`signoff run signoff/ankercharge_integrator.toml`, same run) passed DRC in KLayout and Magic, LVS, extraction, its planted layout fault, and its differential phase margin of 75.6 to 76.9 degrees at tt, ss_cold and ff_hot, and ended in SIGNOFF PASS.
+The same run gave these mismatch figures (20 fixed-seed samples, 32 cycles, ss_cold, extracted core): worst charge error 0.0097 % of full scale, and untrimmed output offset from −1.88 to +2.18 mV per transfer. The noise bench's known-answer case (a resistor on 1 pF at 85 C) read 0.54 % from kT/C. The drawn core alone (`signoff run signoff/ankercharge_integrator.toml`, same run) passed DRC in KLayout and Magic, LVS, extraction, its planted layout fault, and its differential phase margin of 75.6 to 76.9 degrees at tt, ss_cold and ff_hot, and ended in SIGNOFF PASS. The planted faults of both configurations were caught.
 
-Limits are the specification's, in signoff/ankercharge.limits.toml. The noise row is a stretch row and stays above its 180 uVrms after three recorded attempts. The controller rows are not measured yet. signoff/pending lists each of them with its reason. The sweeps run by `make corners`, `make mc`, `make crossings`, `make timing` and `make model` keep their logs and tables in results/. The corners, mc, crossings and timing folders were recorded before the layout repair of the Cs column (design notes, Layout) and were not rerun after it.
+Limits are the specification's, in signoff/ankercharge.limits.toml. The noise row is a stretch row and stays above its 180 uVrms after three recorded attempts. The sweeps run by `make corners`, `make mc`, `make crossings`, `make timing` and `make model` keep their logs and tables in results/. The corners, mc, crossings and timing folders were recorded before the layout repair of the Cs column (design notes, Layout) and were not rerun after it.
 
 ## Use
 
