@@ -245,7 +245,7 @@ core with the controller's cells.
        own step within 0.07 to 0.11 %. The planted fault hold_never_ends compares the hold
        counter with the whole hold, which its three bits never reach, and rebuilds the cell
        netlist. The startup bench at tt then printed ``row startup, not measured`` in the faults
-       check, while the common mode still settled. Fixed.
+       check. Fixed.
    * - R28
      - A model bench that used committed parameters at tt would judge the model on figures
        made before the last change to the core (the gain repair alone moves k by 0.36 %).
