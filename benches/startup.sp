@@ -33,10 +33,9 @@ Brstnb rstnb 0 v='v(vddb)*v(relu)'
 Benb enb 0 v='v(vddb)*v(relu)'
 Vstim stim 0 0
 
-* reltol 1e-3: the controller's cells make every step four times dearer, and at tt and ss_cold
-* this bench gives the same settle_us, supply_ua within 0.15 uA and the first step within
-* 0.003 % of its 1e-4 figures, in half the time.
-.options reltol=1e-3 method=gear
+* Keep reltol at 1e-4. At 1e-3 the controller's flip-flops lost their state within one time
+* step at ff_hot and the hold never ended.
+.options reltol=1e-4 method=gear
 .csparam tclk = {tclk}
 .csparam cycles = {cycles}
 .csparam supply = {vdd}

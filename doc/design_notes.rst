@@ -490,5 +490,13 @@ The controller's cells made the startup run four times longer
    it took 129 s instead of 257 s and gave the same settle_us (0.999 us), a supply_ua of
    349.51 against 349.63 uA, rst falling 0.25 ns earlier and a first-step error of 0.093 %
    against 0.090 %. At ss_cold it took 117 s and gave the same settle_us (3.299 us),
-   339.11 against 339.24 uA and 0.064 against 0.065 %. The bench now runs at reltol 1e-3.
-   KLU saved 15 % at reltol 1e-4 and nothing at 1e-3, so it is not used.
+   339.11 against 339.24 uA and 0.064 against 0.065 %.
+
+The startup run at reltol 1e-3 lost the controller's count at ff_hot
+   The next clean-clone CI run, with the bench at reltol 1e-3, failed the startup row at
+   ff_hot: rst never fell, so the run was void. A copy of that deck with the hold counter's
+   flip-flops saved showed the counter going from 3 to 1 at the edge of 2.6 us. Within one
+   time step of 0.17 ns, just before clk rose, the outputs of two flip-flops fell from 1.98 V
+   to 0.39 and 0.22 V with no clock edge and no reset, which is a solver error and not the
+   circuit. The bench is back at reltol 1e-4, where the same corner released rst on the 8th
+   edge in the first CI run.

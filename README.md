@@ -20,6 +20,8 @@ The transfer is built so that its error is linear. The input and reference switc
                  latches, drivers)                  │ vbp vbpc vbnc vbn
  ibias 10 uA ──► bias (wide-swing, CMFB replica) ───┘ and vbcm
  ankercharge_integrator = network + cmfb + ota, drawn as one cell
+ clk, rst_n, en, d ──► ankercharge_ctrl ──► rst to the clocks block, ready, overload
+ ankercharge = ankercharge_core (bias, integrator, clocks) + ankercharge_ctrl
 ```
 
 ankercharge_core (circuits/ankercharge_core.spice) holds the bias, the integrator core and the clocks as instances. The integrator core, ankercharge_integrator (circuits/integrator.spice), holds the OTA, the CMFB and the network, and is drawn and extracted as one cell. ankercharge (circuits/ankercharge.spice) adds the controller, ankercharge_ctrl (rtl/ankercharge_ctrl.sv), which sequences reset and enable and flags overload. Its cell netlist is synthesized from the RTL by `make ctrl` and is never committed.
