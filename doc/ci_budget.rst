@@ -90,23 +90,104 @@ back to its 10 mV band, took 19 min 17 s in all and 6,559 s user plus 31 s syste
 bench printed cpu_s of 279 to 287 s per corner, and every figure of the model bench was the
 same as in the run above.
 
+With the controller
+-------------------
+
+The controller added the ctrl_sim and ctrl_flow benches, its logic fault, the startup bench on
+ankercharge (the extracted core with the controller's 54 kit cells) at four corners, and the
+planted hold fault, which runs that startup bench at tt on a clean and a patched copy. The
+first clean-clone CI run with the controller (``.ci/run`` on 8 cores, empty HOME) ended in
+SIGNOFF PASS on both configurations:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part (clean-clone ``.ci/run`` with the controller, 2026-12-25)
+     - wall time on 8 cores
+     - CPU time
+   * - signoff/ankercharge.toml (as above, with the controller's benches and five planted
+       faults)
+     - 26 min 35 s
+     - 9,261 s user, 52 s system
+   * - signoff/ankercharge_integrator.toml
+     - 10 s
+     - 22 s user, 2 s system
+   * - whole run, with the package installation, the unit tests, the drawing of the core, the
+       controller's netlist and the datasheet
+     - 27 min 5 s
+     - 9,307 s user, 56 s system (156 min)
+
+The same work costs more CPU time in this sitting than in the one above. The model bench
+printed cpu_s of 350, 359, 353 and 374 s (tt, ss_cold, ss_hot, ff_hot) where the final run
+above printed 279 to 287 s for the same simulations, so part of the rise from 110 to 156 CPU
+minutes is the machine and its load, not new work. The new work, counted from the times of
+the runs' own folders, is about 25 CPU minutes:
+
+- the startup bench, about 290 s a corner against about 80 s before the controller's cells
+  were in its netlist, so about 14 minutes more over four corners
+- the hold fault, two startup runs at tt, about 10 minutes
+- ctrl_flow, 81 s of CPU (cpu_s), and ctrl_sim with its logic fault, a few seconds each
+
+An attempt to halve the startup bench's time with reltol 1e-3 failed at ff_hot (design notes,
+Controller), so the bench stays at 1e-4.
+
 Two cores
 ---------
 
-Without the model bench and its fault the models configuration took 5,382 CPU seconds
-(90 minutes) here. The same configuration took 128 CPU minutes on the slowest machine of this
-kind recorded so far and 65 on the fastest, so this machine ran at about 0.7 times the speed
-of the fastest. Scaled by 128/90, the whole run would take about 174 CPU minutes on the
-slowest, within the 200 that the plan allows, and about 87 minutes of simulation on 2 cores
-plus the serial parts (package installation, tests and drawing, under two minutes), inside
-the 120 minutes allowed. The 2-core figure is an estimate from the CPU time, because CI has
-not been run on a 2-core machine. The longest chain on 2 cores is the transfer run at ss_cold
-(about 10 minutes), which is short next to the total, so the work divides almost evenly.
+Before the controller, the models configuration without the model bench and its fault took
+5,382 CPU seconds (90 minutes) here. The same configuration took 128 CPU minutes on the
+slowest machine of this kind recorded so far and 65 on the fastest, so this machine ran at
+about 0.7 times the speed of the fastest, and the slowest takes about 128/90 = 1.42 times as
+long.
+
+The final clean-clone run of 2026-12-25, on the code with the controller, was made on two
+cores of this machine (``taskset -c 0,1`` around ``.ci/run``, so signoff ran two simulations at
+a time). It ended in SIGNOFF PASS on both configurations, with every figure equal to the
+8-core run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part (clean-clone ``.ci/run`` on 2 cores, 2026-12-25)
+     - wall time on 2 cores
+     - CPU time
+   * - signoff/ankercharge.toml, spec check
+     - 73 min 33 s
+     -
+   * - signoff/ankercharge.toml, faults check
+     - 18 min 48 s
+     -
+   * - signoff/ankercharge.toml, whole
+     - 92 min 22 s
+     - 10,644 s user, 54 s system
+   * - signoff/ankercharge_integrator.toml
+     - 18 s
+     - 25 s user, 2 s system
+   * - whole run
+     - 93 min 7 s
+     - 10,693 s user, 59 s system (179 min)
+
+The run finishes within the 120 minutes on 2 cores of this machine. Scaled by 1.42 it would
+take about 132 minutes on the slowest machine recorded, and its CPU time would be 222 CPU
+minutes (from the 8-core run) to 254 (from the 2-core run) there, against the 120 minutes and
+about 200 CPU minutes allowed. The budget is therefore missed on the slower kind of machine
+by this estimate, and the miss stands in signoff/pending. Two cores raise the CPU time of the
+same simulations (the model bench printed cpu_s of 379 to 460 s, where the 8-core run printed
+350 to 374 s), because its four simulations share two cores.
+
+The faults check ends with the hold fault, whose two startup runs at tt (clean and patched
+copies) follow each other on one thread, about 12 minutes of the faults check on 2 cores
+(read from the running processes).
 
 What would cut it
 -----------------
 
-If the extracted load grows, the extracted netlist could be simulated with the parallel fingers
-of each transistor merged into one device with nf, which ngspice evaluates once. That eases no
-row, but it has not been tried. The model bench's compared transient is a whole-circuit run of
-102 cycles at every corner and cannot be shortened without shortening the replayed tone.
+The extracted netlist could be simulated with the parallel fingers of each transistor merged
+into one device with nf, which ngspice evaluates once. The extracted core makes the transfer
+runs 2.5 times slower than the schematic, and it is in the transfer, mismatch, settle, model
+and startup runs, which are nearly all of the CPU time. That eases no row, but it has not been
+tried, because signoff makes the extracted netlist that the decks simulate. The model bench's
+compared transient is a whole-circuit run of 102 cycles at every corner and cannot be
+shortened without shortening the replayed tone. Attempts on the startup bench are in the
+design notes (Controller): 30 cycles instead of 40 (kept), reltol 1e-3 (refused, because the
+controller's count broke at ff_hot) and KLU (4 to 15 %, not kept).

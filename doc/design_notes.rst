@@ -499,4 +499,6 @@ The startup run at reltol 1e-3 lost the controller's count at ff_hot
    time step of 0.17 ns, just before clk rose, the outputs of two flip-flops fell from 1.98 V
    to 0.39 and 0.22 V with no clock edge and no reset, which is a solver error and not the
    circuit. The bench is back at reltol 1e-4, where the same corner released rst on the 8th
-   edge in the first CI run.
+   edge in the first CI run, and the same deck with its counter saved counted 1 to 5 on the
+   edges from 2.0 to 2.8 us and released rst at 3.0 us. KLU at reltol 1e-4 gave the same
+   figures in 15 % less time at tt and 4 % less at ff_hot, so it is not used.

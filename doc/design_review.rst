@@ -228,11 +228,13 @@ core with the controller's cells.
        concurrently, the characterization is 12 transfers, the gain curve is a .dc sweep of
        seconds, the model fault runs the model bench at tt alone, and .ci/run prints its wall
        and CPU time.
-     - doc/ci_budget.rst: the clean-clone CI run took 122 CPU minutes and 21 minutes on 8
-       cores, the model bench and its fault 31 of those minutes, about 174 CPU minutes when
-       scaled to the slowest machine recorded. The startup run with the controller's cells is
-       not built yet, so its share is still the plan's estimate, and it is listed with the
-       controller in signoff/pending.
+     - doc/ci_budget.rst: before the controller the clean-clone CI run took 122 CPU minutes
+       and 21 minutes on 8 cores, the model bench and its fault 31 of those minutes. With the
+       controller it took 156 CPU minutes and 27 minutes on 8 cores, and 93 minutes on 2 cores
+       of this machine. The startup bench with the controller's cells costs about four times
+       the plan's 5 CPU minutes. Scaled to the slowest machine recorded, the run would take
+       about 132 minutes on 2 cores and over 200 CPU minutes. Unmet on that estimate, listed in
+       signoff/pending.
    * - R27
      - The output reset gates hold the common mode within 10 mV of vcmo, so the startup row
        passes with a controller that never releases rst.

@@ -213,7 +213,7 @@ def supply_row(supply):
     if len(supply) == 1 and TYPICAL not in supply:
         cells[1] = f"{next(iter(supply.values())):.0f}"
     return ["Supply current of the whole IP", f"{where}, startup bench", *cells, "none", "uA",
-            "extracted"]
+            "extracted, controller as kit cells"]
 
 
 def missed_rows(specs, values):

@@ -122,7 +122,7 @@ model/ankercharge_model_defaults.svh holds the parameters that a chip simulation
 
 ## Results
 
-The tables were printed by tools/results_table.py from the `signoff run signoff/ankercharge.toml` of the clean-clone CI run of 2026-12-25 with the controller in place, which ended in SIGNOFF PASS. The noise row is a stretch row, so its miss gates nothing, and it stays listed in signoff/pending. The View column says where each figure comes from. "extracted" figures come from benches that instantiate the integrator core, which ran its extracted netlist (capacitance only) with the bias and clocks blocks on their schematics. "schematic" figures come from single-block benches with estimated wire loads. "extracted, controller as kit cells" comes from the startup bench, which runs ankercharge with the extracted core and the controller's sky130_fd_sc_hd netlist. "model against extracted" is the model bench's comparison of the model, with its parameters from that corner's block runs, against the replayed transient of the extracted core,, and "model" is a figure of the model alone. The controller's rows come from its Icarus benches on the RTL with the model (and the reset test also on the gate netlist) and from the routed controller, and are judged once, at tt. The whole IP's supply current is the startup bench's mean vdd current over its last 2 us with ready high, beside the locked supply row of the transfer bench, which measures the core alone. signoff's own table marks every row "on the schematic", because the undrawn bias and clocks blocks run from their schematics in the same benches; the run's netlists folder holds the extracted core it used.
+The tables were printed by tools/results_table.py from the `signoff run signoff/ankercharge.toml` of the final clean-clone CI run of 2026-12-25 with the controller in place, made on 2 cores, which ended in SIGNOFF PASS. An 8-core run of the same benches gave the same figures. The noise row is a stretch row, so its miss gates nothing, and it stays listed in signoff/pending. The View column says where each figure comes from. "extracted" figures come from benches that instantiate the integrator core, which ran its extracted netlist (capacitance only) with the bias and clocks blocks on their schematics. "schematic" figures come from single-block benches with estimated wire loads. "extracted, controller as kit cells" comes from the startup bench, which runs ankercharge with the extracted core and the controller's sky130_fd_sc_hd netlist. "model against extracted" is the model bench's comparison of the model, with its parameters from that corner's block runs, against the replayed transient of the extracted core,, and "model" is a figure of the model alone. The controller's rows come from its Icarus benches on the RTL with the model (and the reset test also on the gate netlist) and from the routed controller, and are judged once, at tt. The whole IP's supply current is the startup bench's mean vdd current over its last 2 us with ready high, beside the locked supply row of the transfer bench, which measures the core alone. signoff's own table marks every row "on the schematic", because the undrawn bias and clocks blocks run from their schematics in the same benches; the run's netlists folder holds the extracted core it used.
 
 | Figure | Unit | View | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
