@@ -179,6 +179,14 @@ The faults check ends with the hold fault, whose two startup runs at tt (clean a
 copies) follow each other on one thread, about 12 minutes of the faults check on 2 cores
 (read from the running processes).
 
+A last clean-clone run on 8 cores, after the documents above were written, ended in SIGNOFF
+PASS on both configurations with every figure equal to the two runs above. It took 34 min 41 s
+and 11,704 s user plus 69 s system (196 CPU minutes), the models configuration 34 min 2 s and
+11,644 s user. Its model bench printed cpu_s of 497, 488, 492 and 508 s (tt, ss_cold, ss_hot,
+ff_hot), 1.4 times the first 8-core run's figures for the same simulations two hours earlier,
+so the speed of this machine itself varied by that much within the day. The estimate for the
+slowest machine rests on the ratio of one earlier sitting and carries that uncertainty.
+
 What would cut it
 -----------------
 

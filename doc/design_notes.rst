@@ -470,8 +470,8 @@ Synthesis picked low-power isolation cells
    kinds (15 flip-flops).
 
 The flow read the clock period as picoseconds
-   The stock flow passes the SDC's 200 to ABC as 200 ps, so synthesis in the flow sized for a
-   5 GHz clock. flow/config.mk sets ABC_CLOCK_PERIOD_IN_PS to 200000.
+   The stock flow hands ABC the clock period in picoseconds and took the SDC's 200 (ns) as
+   200 ps. flow/config.mk sets ABC_CLOCK_PERIOD_IN_PS to 200000.
 
 The startup bench lost its run length after the transient
    The window of the whole-IP supply current was set from a vector made before the transient,

@@ -231,7 +231,8 @@ core with the controller's cells.
      - doc/ci_budget.rst: before the controller the clean-clone CI run took 122 CPU minutes
        and 21 minutes on 8 cores, the model bench and its fault 31 of those minutes. With the
        controller it took 156 CPU minutes and 27 minutes on 8 cores, and 93 minutes on 2 cores
-       of this machine. The startup bench with the controller's cells costs about four times
+       of this machine. A last 8-core run took 196 CPU minutes and 35 minutes, because the same
+       simulations ran 1.4 times slower on this machine that day. The startup bench with the controller's cells costs about four times
        the plan's 5 CPU minutes. Scaled to the slowest machine recorded, the run would take
        about 132 minutes on 2 cores and over 200 CPU minutes. Unmet on that estimate, listed in
        signoff/pending.
