@@ -133,6 +133,20 @@ module ctrl_tb;
     end
   endtask
 
+  // Input beyond full scale until overload rises, within RECOVERY cycles
+  task automatic drive_to_overload(input string what);
+    integer count;
+    logic rose;
+    input_level = BEYOND / VREF;
+    rose = 1'b0;
+    for (count = 0; count < RECOVERY && !rose; count = count + 1) begin
+      @(posedge clk);
+      #(LOOK);
+      rose = (overload === 1'b1);
+    end
+    check(rose, what);
+  endtask
+
   // SEQUENCE
   integer cycle;
   integer rises;
@@ -208,14 +222,7 @@ module ctrl_tb;
     check(rst_rises == rises, "recovery: rst pulsed");
 
     // rst_n asserted in phase 1 during overload
-    input_level = BEYOND / VREF;
-    done = 1'b0;
-    for (cycle = 0; cycle < RECOVERY && !done; cycle = cycle + 1) begin
-      @(posedge clk);
-      #(LOOK);
-      done = (overload === 1'b1);
-    end
-    check(done, "overload did not rise a second time");
+    drive_to_overload("overload did not rise a second time");
     #(PERIOD / 4);
     rst_n = 1'b0;
     #1;
@@ -227,14 +234,7 @@ module ctrl_tb;
     check_release("rst_n released again");
 
     // en dropped during overload
-    input_level = BEYOND / VREF;
-    done = 1'b0;
-    for (cycle = 0; cycle < RECOVERY && !done; cycle = cycle + 1) begin
-      @(posedge clk);
-      #(LOOK);
-      done = (overload === 1'b1);
-    end
-    check(done, "overload did not rise a third time");
+    drive_to_overload("overload did not rise a third time");
     #(PERIOD * 0.3);
     en = 1'b0;
     input_level = 0.0;

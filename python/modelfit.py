@@ -28,26 +28,32 @@ def read_columns(path, names):
 
 # GAIN CURVE
 
-def gain_curve(output, differential_input):
-    """Incremental gain A = -d(output)/d(input) of a DC sweep, its clip points and its fit in dB."""
+def incremental_gain(output, differential_input):
+    """Sweep points in output order: the output between each pair, and -d(output)/d(input) there."""
     output = np.asarray(output, dtype=float)
     differential_input = np.asarray(differential_input, dtype=float)
-    if len(output) < GAIN_ORDER + 3 or len(output) != len(differential_input):
-        raise FitError(f"the gain curve has {len(output)} points")
     order = np.argsort(output)
     output, differential_input = output[order], differential_input[order]
-    if output[0] > -SWEEP_END or output[-1] < SWEEP_END:
-        raise FitError(f"incomplete gain curve, the output spans {output[0]:+.3f} to "
-                       f"{output[-1]:+.3f} V, it must reach past -{SWEEP_END} and +{SWEEP_END} V")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        gain = -np.diff(output) / np.diff(differential_input)
+    return (output[1:] + output[:-1]) / 2, gain
 
-    step_out = np.diff(output)
-    step_in = np.diff(differential_input)
-    middle = (output[1:] + output[:-1]) / 2
+
+def gain_curve(output, differential_input):
+    """Incremental gain A = -d(output)/d(input) of a DC sweep, its clip points and its fit in dB."""
+    if len(output) < GAIN_ORDER + 3 or len(output) != len(differential_input):
+        raise FitError(f"the gain curve has {len(output)} points")
+    if min(output) > -SWEEP_END or max(output) < SWEEP_END:
+        raise FitError(f"incomplete gain curve, the output spans {min(output):+.3f} to "
+                       f"{max(output):+.3f} V, it must reach past -{SWEEP_END} and +{SWEEP_END} V")
+
+    middle, gain = incremental_gain(output, differential_input)
     inside = np.abs(middle) <= SWEEP_END
-    if np.any(step_out[inside] <= 0) or np.any(step_in[inside] >= 0):
-        bad = middle[inside][(step_out[inside] <= 0) | (step_in[inside] >= 0)][0]
+    wrong = ~((gain[inside] > 0) & np.isfinite(gain[inside]))
+    if np.any(wrong):
+        bad = middle[inside][wrong][0]
         raise FitError(f"the gain curve has no positive gain at {bad:+.3f} V")
-    gain_db = 20 * np.log10(-step_out / step_in)
+    gain_db = 20 * np.log10(gain)
 
     # clip where the gain first falls below 40 dB on each side of the centre, or at the sweep's end
     centre = int(np.argmin(np.abs(middle)))
@@ -99,20 +105,26 @@ def gain(coefficients, output):
 
 # STEP RESPONSE
 
+def long_phases(time, clock, supply):
+    """Index ranges (fall, last point) of the transfer phases lengthened to LONG_PHASE or more."""
+    high = np.asarray(clock, dtype=float) > supply / 2
+    falls = np.flatnonzero(high[:-1] & ~high[1:]) + 1
+    rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
+    phases = []
+    for fall in falls:
+        later = rises[rises > fall]
+        if len(later) and time[later[0]] - time[fall] >= LONG_PHASE:
+            phases.append((fall, later[0] - 1))
+    return phases
+
+
 def step_response(time, output, clock, supply):
     """Slew rate and settling time constant from the lengthened transfer phases."""
     time = np.asarray(time, dtype=float)
     output = np.asarray(output, dtype=float)
-    high = np.asarray(clock, dtype=float) > supply / 2
-    falls = np.flatnonzero(high[:-1] & ~high[1:]) + 1
-    rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
 
     slews, constants = [], []
-    for fall in falls:
-        later = rises[rises > fall]
-        if not len(later) or time[later[0]] - time[fall] < LONG_PHASE:
-            continue
-        end = later[0] - 1
+    for fall, end in long_phases(time, clock, supply):
         window = slice(fall, end + 1)
         final = output[end]
         moved = final - output[fall]

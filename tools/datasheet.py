@@ -265,19 +265,14 @@ def settling_step(run):
     record = modelfit.read_columns(path, ["time", "vout", "clock"])
     time = record["time"]
     output = require_curve(record["vout"], f"{path}, vout")
-    high = record["clock"] > record["clock"].max() / 2
-    falls = numpy.flatnonzero(high[:-1] & ~high[1:]) + 1
-    rises = numpy.flatnonzero(~high[:-1] & high[1:]) + 1
 
     # the two lengthened transfer phases
     steps = []
-    for fall in falls:
-        later = rises[rises > fall]
-        if len(later) and time[later[0]] - time[fall] >= modelfit.LONG_PHASE:
-            window = slice(fall, later[0])
-            final = output[later[0] - 1]
-            steps.append((time[window] - time[fall], numpy.abs(output[window] - final),
-                          final - output[fall]))
+    for fall, end in modelfit.long_phases(time, record["clock"], record["clock"].max()):
+        window = slice(fall, end + 1)
+        final = output[end]
+        steps.append((time[window] - time[fall], numpy.abs(output[window] - final),
+                      final - output[fall]))
     if len(steps) != 2:
         raise DatasheetError(f"{path}: {len(steps)} lengthened transfer phases, 2 are needed")
     for _, _, moved in steps:
@@ -293,11 +288,8 @@ def gain_curves(run):
         path = Path(run) / "model" / corner / "gain" / "gain.dat"
         record = modelfit.read_columns(path, ["vout", "input"])
         fitted = modelfit.gain_curve(record["vout"], record["input"])
-        order = numpy.argsort(record["vout"])
-        output, differential = record["vout"][order], record["input"][order]
-        middle = (output[1:] + output[:-1]) / 2
-        gain_db = 20 * numpy.log10(-numpy.diff(output) / numpy.diff(differential))
-        curves[corner] = (middle, require_curve(gain_db, f"{path}, gain"), fitted)
+        middle, gain = modelfit.incremental_gain(record["vout"], record["input"])
+        curves[corner] = (middle, require_curve(20 * numpy.log10(gain), f"{path}, gain"), fitted)
     return curves
 
 

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Print the README results tables from the values.csv of a signoff run and its model logs."""
-import csv
 import re
 import sys
 from pathlib import Path
@@ -53,12 +52,9 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 def main(path):
     sys.path.insert(0, str(Path(__file__).resolve().parent))
-    from datasheet import supply_figures
+    from datasheet import read_values, supply_figures
 
-    values = {}
-    with open(path, newline="") as handle:
-        for record in csv.DictReader(handle):
-            values[(record["row"], record["where"])] = float(record["value"])
+    values = read_values(path)
     for corner, value in supply_figures(Path(path).parent).items():
         values[("startup.supply_ua", corner)] = value
     print("| Figure | Unit | View | " + " | ".join(CORNERS) + " |")
