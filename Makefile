@@ -8,20 +8,26 @@ TRANSFER_RUNS := build/signoff/ankercharge.sim.transfer/spec
 
 PYTHON := python3
 GDS := build/gds/ankercharge_integrator.gds
+EXTRACTED := build/extracted/ankercharge_integrator
 
-.PHONY: typ test corners mc crossings timing stimulus signoff gds layout picture model ctrl datasheet
+.PHONY: typ test corners mc crossings timing stimulus signoff gds pex layout picture model ctrl datasheet
 
 # the whole integrator at 1.8 V, 27 C, 5 MHz, 100 cycles, with its core drawn and extracted
-typ: gds
+typ: pex
 	$(SIM) transfer --corner tt --samples 0
 
 # the drawn core (OTA, CMFB and network); the GDS is never committed
 gds:
 	$(PYTHON) layout/core.py $(GDS)
 
+# Magic's extraction of the drawn core, and the copy with its parallel fingers merged, which
+# every bench simulates; neither is committed
+pex: gds
+	signoff extract -D extracted= signoff/ankercharge_integrator.toml ankercharge_integrator
+	$(PYTHON) python/pexmerge.py $(EXTRACTED).spice $(EXTRACTED).merged.spice
+
 # draws, extracts and re-simulates the integrator at tt on its extracted netlist
-layout: gds
-	signoff extract signoff/ankercharge_integrator.toml ankercharge_integrator
+layout: pex
 	$(SIM) transfer --corner tt --samples 0
 
 # doc/layout.png, rendered by the layout script with the PDK's layer colours
@@ -35,7 +41,7 @@ stimulus:
 	python3 tests/cases/make_transfer_stimulus.py
 
 # Each sweep writes its table to results/, failures too, and fails when a bench does.
-corners: gds
+corners: pex
 	@mkdir -p $(RESULTS)/corners
 	@status=0; for bench in $(BENCHES); do \
 	  $(SIM) $$bench --corner $(CORNERS) --samples 0 > $(RESULTS)/corners/$$bench.log 2>&1 || status=1; \
@@ -43,7 +49,7 @@ corners: gds
 	  tail -n 20 $(RESULTS)/corners/$$bench.log; \
 	done; exit $$status
 
-mc: gds
+mc: pex
 	@mkdir -p $(RESULTS)/mc
 	$(SIM) transfer --corner ss_cold --at cycles=32 --samples 20 > $(RESULTS)/mc/transfer.log 2>&1; \
 	  status=$$?; cp $(TRANSFER_RUNS)/table.md $(RESULTS)/mc/transfer.md; tail -n 20 $(RESULTS)/mc/transfer.log; exit $$status
@@ -55,7 +61,7 @@ CROSSINGS := ss_cold ff_hot_1v62 ff_cold ss_cold_cap_low ff_hot_cap_high
 CROSSING_BENCHES := startup ota_dc loop ron clocks
 CROSSING_RUNS := build/crossings
 
-crossings: gds
+crossings: pex
 	@mkdir -p $(RESULTS)/crossings
 	@rm -f $(RESULTS)/crossings/*.log $(RESULTS)/crossings/*.md
 	@status=0; for corner in $(CROSSINGS); do \
@@ -66,7 +72,7 @@ crossings: gds
 	done; exit $$status
 
 # CPU time of one whole-circuit transfer run at ss_cold, extracted and on the schematic
-timing: gds
+timing: pex
 	@mkdir -p $(RESULTS)/timing
 	@status=0; \
 	/usr/bin/time -v $(SIM) transfer --corner ss_cold --samples 0 --out build/timing/extracted \
@@ -75,14 +81,14 @@ timing: gds
 	  > $(RESULTS)/timing/transfer_ss_cold_schematic.log 2>&1 || status=1; \
 	grep -E 'charge_error_pct=|User time|Elapsed' $(RESULTS)/timing/transfer_ss_cold*.log; exit $$status
 
-signoff: gds
+signoff: pex
 	signoff run $(CONFIG)
 	signoff run signoff/ankercharge_integrator.toml
 
 # The model bench at tt, then the model's default parameters from that run. The defaults file
 # is generated and committed; its first lines name the run.
 MODEL_RUN := build/model
-model: gds
+model: pex
 	@mkdir -p $(RESULTS)/model
 	$(SIM) model --corner tt --samples 0 --out $(MODEL_RUN) > $(RESULTS)/model/tt.log 2>&1; \
 	  status=$$?; tail -n 6 $(RESULTS)/model/tt.log; exit $$status

@@ -89,13 +89,18 @@ let sample_end = edge + tclk/2
 let before_at = sample_end - 1n
 let bit_at = sample_end - 3n
 let after_at = sample_end + tclk - 1n
-let before = 0
-let after = 0
+* The output presets lie outside its range, so a failed measure voids the run.
+let before = 10
+let after = 10
 let bit = 0
 let vid = 0
 let vref = 0
 meas tran before find vdiff at=$&before_at
 meas tran after find vdiff at=$&after_at
+if abs(before) gt supply or abs(after) gt supply
+  echo "void: the output around the first transfer could not be measured"
+  let void = 1
+end
 meas tran bit find v(d) at=$&bit_at
 let vin_diff = v(vinp) - v(vinn)
 let vref_diff = v(vrefp) - v(vrefn)
@@ -146,7 +151,7 @@ if ready_low lt half
 end
 
 if void gt 0
-  echo "note: void run, settle_us and supply_ua are not printed"
+  echo "note: void run, settle_us, supply_ua and reset_residue_mv are not printed"
 else
   if settled_from gt 0
     let settle_us = settled_from*1e6
@@ -156,8 +161,10 @@ else
     echo "note: the output common mode was not within 10 mV of vcmo at the end of the run"
   end
   let supply_ua = -supply_mean*1e6
+  let reset_residue_mv = 1000*abs(before)
   echo "settle_us = $&settle_us"
   echo "supply_ua = $&supply_ua"
+  echo "reset_residue_mv = $&reset_residue_mv"
 end
 .endc
 .end

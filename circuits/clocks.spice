@@ -20,12 +20,20 @@ Xnand1_g phase1_n p2pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 Xnand1_h phase1_n p2nb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * PHASE 2 NAND
-* p1b switches one stage after p1, so it is the last phase-1 line to turn off
-* 0.84 um devices for about 25 fF of delay-stage gate
-Xnand2_a phase2_n clk_n nand2_s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xnand2_b nand2_s1 p1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* p1b switches one stage after p1, so it is the last phase-1 line to turn off.
+* rst_store, the latched reset inverted, holds the whole phase-2 family off in reset, so that
+* the reference and summing switches leave the reset integrator alone. It changes in phase 1
+* only, while clk_n holds phase2_n high, so it can neither cut nor start a phase-2 pulse. Its
+* nfet is placed next to the output, so that in reset phase2_n shares no charge with the stack.
+* series nfets at 1.26 um keep the three-high stack near a single 0.42 um device
+Xnand2_e phase2_n rst_store nand2_s0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xnand2_a nand2_s0 clk_n nand2_s1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xnand2_b nand2_s1 p1b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* 0.84 um pull-ups for about 25 fF of delay-stage gate
 Xnand2_c phase2_n clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xnand2_d phase2_n p1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* minimum pull-up, it only holds phase2_n while the other two are off in reset
+Xnand2_f phase2_n rst_store vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PHASE 1 CHAIN
 * L = 1.5 um pair sets the non-overlap, 1 um pfet against 0.42 um nfet evens rise and fall

@@ -502,3 +502,66 @@ The startup run at reltol 1e-3 lost the controller's count at ff_hot
    edge in the first CI run, and the same deck with its counter saved counted 1 to 5 on the
    edges from 2.0 to 2.8 us and released rst at 3.0 us. KLU at reltol 1e-4 gave the same
    figures in 15 % less time at tt and 4 % less at ff_hot, so it is not used.
+
+Merged extraction
+-----------------
+
+The figures in this section are from ``signoff sim`` runs of the pex_merge bench at tt, made
+while python/pexmerge.py was written. The bench runs the transfer deck for 32 cycles on
+Magic's extraction of the integrator and on its merged copy, with the bias and clocks on
+their schematics. Magic's 223 transistors become 49 and 14 dummies are dropped. The worst
+difference between the two runs' output increments was 8.06e-5 % of the 0.6 V step
+(0.48 uV), the charge errors 0.00829 % and 0.00830 %, and ngspice took 55.7 s of CPU on the
+merged netlist against 123.1 s on Magic's.
+
+``make pex`` fed its own output back to the merge
+   With ``extracted =`` set on the integrator, ``signoff extract`` no longer writes Magic's
+   netlist. It writes its copy of the project's merged netlist to
+   build/extracted/ankercharge_integrator.spice instead, so from the second ``make pex`` on
+   the merge read its own output, and a changed layout would never have been extracted
+   again. The integrator's configuration now takes the path from a [vars] entry, and
+   ``make pex`` extracts with that entry set empty, which gives Magic's own netlist. The
+   pex_merge bench refuses a netlist of Magic's in which any device has m above 1.
+
+The loop bench's error class changed with the shared reader
+   Moving the file reader into python/netlist.py made the loop bench's sweep reader raise the
+   reader's error, which the datasheet generator does not catch, so an unreadable sweep would
+   have crashed it. The loop bench wraps its file reads in its own error again.
+
+Reset and the setup of d
+------------------------
+
+The figures in this section are from ``signoff sim`` runs of the startup bench (the merged
+extraction of the core with the controller's cells) and of the clocks bench (the clocks block
+on its schematic, with the network and CMFB as its load), made while the reset was changed.
+
+The integrator left reset up to 98 mV off zero
+   While rst was high the clocks kept running, so each φ2 put the reference on Cs and joined
+   the right plates to the summing nodes, which only the minimum reset switches held. The
+   outputs, held by the output reset gates (4.6 kΩ at ss_cold), were kicked by about 0.1 V a
+   transfer and had not recovered when rst fell. The differential output at the end of the
+   released φ1 read 3.29, 97.9, 80.7 and 0.37 mV at tt, ss_cold, ss_hot and ff_hot. The φ2
+   NAND now has a third input, the latch's inverted reset, so the whole φ2 family stays off
+   in reset while φ1 runs. The latched reset moves only in φ1, when clk already holds the
+   NAND's output high, so a φ2 pulse is whole or absent. A scratch deck that asserted reset
+   at seven times around the φ2 edges at tt gave no runt pulse. The series nfets of the NAND
+   grew from 0.84 to 1.26 um so that the three-high stack keeps the old timing, and the
+   clocks bench gave the same margins within 0.02 ns at every corner. The residue now reads
+   0.22, 0.21, 0.16 and 0.20 mV.
+
+The common mode took longer to settle after the release
+   With φ2 held in reset, settle_us rose from 1.0 to 3.2 us at tt and by 0.2 us at ss_cold and
+   ss_hot, and stayed at 0.9 us at ff_hot. The output common mode at the end of the released
+   φ1 is now −10.1 mV from vcmo at tt against −7.7 mV before, just outside the 10 mV band, and
+   it returns within about two cycles. The offset is common-mode charge from the reset
+   switches as they open, which the CMFB removes over a few refreshes. It does not reach the
+   differential output, and the startup row keeps more than 1.4 us of margin, so the circuit
+   was not changed for it.
+
+A missed bit voided the clocks run instead of counting
+   In a sweep of the setup of d at ss_cold, a setup of 0.785 ns at the pins gave a wrong bit,
+   so the expected reference line never moved, its edge measures failed and the run printed
+   no figure. The bench now checks the bit before it measures the edges and leaves the
+   reference lines of a failed cycle out of the edge measures, so the miss counts in
+   bit_errors. Every other failed measure still voids the run. In the same sweep a setup of
+   0.985 ns passed, so the datasheet's 3 ns leaves about 2 ns of margin at ss_cold.

@@ -5,7 +5,9 @@ The plan was reviewed before design work began, by reading and hand calculation 
 specification and the locked limits. A second reading of the plan later added four cases
 (R13 to R16), a review of the first circuit three more (R17 to R19), and a review of the
 changed plan, with the drawn core, five (R20 to R24). A review of the drawn core and of the plan
-for the model and the controller added the last five (R25 to R29). The table keeps each fault that
+for the model and the controller added five (R25 to R29), and a review of the plan beyond the
+specification (the merged extraction, the whole core drawn, a chopping mode and the hard macro),
+made after measuring the landed project, the last nine (R30 to R38). The table keeps each fault that
 held, the fix now in the design, and the run or test that covers it. Figures are from the
 ``signoff run`` of the clean-clone CI run of 2026-12-25 with the controller in place, from the
 extracted core where the bench instantiates it (transfer, settle, startup, loop, model) and
@@ -271,3 +273,83 @@ core with the controller's cells.
      - model bench (0.32 mV at most in reset over the four corners of the CI run);
        tests/test_modelcompare.py (a run that never leaves reset, a release a cycle early and a
        cycle late, an output off centre in reset, increments that stay small). Fixed.
+   * - R30
+     - Once the clocks are drawn, the benches simulate the core's merged extraction, which
+       signoff's fault copy keeps from the clean build, so the planted faults that patch
+       circuits/clocks.spice alone (p1a_on_late_tap, p1_taps_swapped, d_latch_inverted) would
+       change nothing that is simulated and would be missed.
+     - serious
+     - A circuit fault in a drawn block is one slip made in both the schematic and the layout
+       script, so LVS still matches, with a build that draws, extracts and merges again.
+     - Binds the drawing of the whole core, the next step. The clocks are not drawn yet, so
+       the three patches still change what the benches simulate, and the faults check of the
+       models configuration caught all three in the CI run. Open until the clocks are drawn.
+   * - R31
+     - The plan's CI saving from the merge was a flat 45 %, but only the runs on the
+       extracted core halve. Startup is bound by the controller's 54 cells, and pex_merge and
+       the new rows add work, so the expected total was about 93 CPU minutes on 8 cores and
+       67 minutes on 2.
+     - serious
+     - Targets of at most 100 CPU minutes on 8 cores and 70 minutes on 2, set from the
+       measured breakdown. The chopping mode is budgeted and measured before it is built.
+     - doc/ci_budget.rst, clean-clone ``.ci/run`` on 8 and on 2 cores. See there for the
+       figures and signoff/pending for what is unmet.
+   * - R32
+     - The hard macro's controller would not be the simulated one. The flow's final netlist
+       has 60 logic cells of another mapping plus taps and fill and places its pins freely,
+       while the startup bench and LVS hold Yosys's 54 cells.
+     - serious
+     - The flow runs in the build with fixed pins, the controller's SPICE is written from the
+       flow's final netlist, and startup, the macro's LVS and ctrl_flow judge that one result.
+     - Binds the hard macro, which is not built. Open.
+   * - R33
+     - The draft's five-level DC transfer of the whole modulator costs about 2,000 CPU s a
+       corner, as much as today's CI over four corners.
+     - serious (draft)
+     - The five-level transfer and the SQNR run are recorded make targets outside CI, and what
+       CI runs of the loop is chosen and budgeted before that work starts.
+     - Binds the second integrator and the quantizer, which are not built. Open.
+   * - R34
+     - A tt run has no mismatch term, so a merged netlist with m = N and no mult agrees with
+       Magic's in pex_merge while every mismatch sample gives each merged device a single
+       finger's spread (6.9 % against 2.8 % on a four-finger device).
+     - moderate
+     - Unit tests of python/pexmerge.py on a hand-written netlist with a known answer, and a
+       pex_merge bench that fails unless every merged device has mult equal to its m and
+       each group's w·m equals Magic's total width.
+     - tests/test_pexmerge.py (m = mult = 4, areas summed by net with swapped fingers and
+       larger outer fingers, dummies, capacitors, a garbled line) and the pex_merge row at tt
+       (8.06e-5 % of the step, 223 transistors into 49). Fixed.
+   * - R35
+     - With a capacitance-only extraction each clock line is one node, so its resistance is
+       never seen, and 50 um of li would add 0.1 to 0.3 ns against 0.41 ns of advance margin
+       at the ff, 0 C crossing.
+     - moderate
+     - Every clock line on met1 or above with its RC under 20 ps, given per line in the design
+       notes, and the core's own configuration extracts with resistance and reads the far
+       ends of the lines.
+     - Binds the drawing of the whole core. Open.
+   * - R36
+     - The residual-offset row of the chopping mode, referred to the unswapped input, would
+       report the whole OTA offset (−1.9 to +2.2 mV), about 40 times its 50 uV limit.
+     - moderate
+     - Half the difference of the raw intercepts, each state fitted against the voltage its
+       plates sampled.
+     - Binds the chopping mode, which is not built. Open.
+   * - R37
+     - While rst was high the clocks kept running, so every transfer in reset kicked the
+       outputs against the output reset gates, and the integrator left reset 3.3, 97.9, 80.7
+       and 0.37 mV off zero at tt, ss_cold, ss_hot and ff_hot, which an incremental
+       conversion carries into its result.
+     - serious
+     - The clocks block holds the whole φ2 family low while the latched reset is high, and
+       φ1 keeps running.
+     - startup bench, own row reset_residue (at most 1 mV) at every corner: 0.22, 0.21, 0.16 and 0.20 mV at tt, ss_cold, ss_hot and ff_hot.
+       Fixed.
+   * - R38
+     - The datasheet gives d 3 ns of setup to the fall of clk, but no bench moved d later
+       than 0.5 ns after clk rose.
+     - moderate
+     - The clocks bench adds four cycles in which d changes at most 3 ns before clk falls at
+       the pins and counts every φ2 whose reference lines miss that bit or glitch.
+     - clocks bench, row clock_bit at every corner: 0 bit errors with the setup at 2.885 to 2.891 ns. Fixed.

@@ -4,8 +4,10 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
+
+import netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "static_fixture.inc"
@@ -27,167 +29,31 @@ LOOPS = ("diff", "cm")
 DECK = "loop_gates.sp"
 LOG = "loop_gates.log"
 
-KIT_DEVICE = "sky130_fd_pr__"
-KIT_MOSFET = re.compile(r"sky130_fd_pr__(special_)?[np]fet", re.IGNORECASE)
-TOKEN = re.compile(r"\{[^}]*\}|'[^']*'|\"[^\"]*\"|=|[^\s=]+")
-INLINE_COMMENT = re.compile(r"(?:^|\s)[;$](?:\s.*)?$")
 SECTION = re.compile(r"^\*\s+([A-Z][A-Z0-9 ,-]*)$")
 
 
-class LoopGainError(Exception):
+class LoopGainError(netlist.NetlistError):
     pass
-
-
-# NETLIST READING
-
-@dataclass
-class Subcircuit:
-    name: str
-    ports: list
-    options: list
-    body: list = field(default_factory=list)
-    where: str = ""
-
-
-@dataclass
-class Element:
-    name: str
-    letter: str
-    tokens: list
-    nodes: list  # (token index, net), or None where the element type is not known
-    model: str
-    where: str
 
 
 def read_text(path):
     try:
-        with open(path, encoding="utf-8") as stream:
-            return stream.read()
-    except OSError as error:
-        raise LoopGainError(f"cannot read {path}: {error.strerror or error}") from None
-    except UnicodeDecodeError:
-        raise LoopGainError(f"cannot read {path}: not a text file") from None
+        return netlist.read_text(path)
+    except netlist.NetlistError as error:
+        raise LoopGainError(str(error)) from None
 
 
-def logical_lines(text, source):
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        line = INLINE_COMMENT.sub("", line).strip()
-        if line.startswith("+"):
-            if not lines:
-                raise LoopGainError(f"{source} line {number}: continuation with no line before it")
-            lines[-1][1] += " " + line[1:].strip()
-        elif line:
-            lines.append([number, line])
-    return lines
-
-
-def tokenize(line, where):
-    pieces = TOKEN.findall(line)
-    tokens = []
-    k = 0
-    while k < len(pieces):
-        if pieces[k] == "=":
-            if not tokens or k + 1 == len(pieces) or pieces[k + 1] == "=":
-                raise LoopGainError(f"{where}: '=' without a name and a value")
-            tokens[-1] += "=" + pieces[k + 1]
-            k += 2
-        else:
-            tokens.append(pieces[k])
-            k += 1
-    return tokens
-
-
-def parse_definitions(text, source):
-    definitions = {}
-    current = None
-    for number, line in logical_lines(text, source):
-        where = f"{source} line {number}"
-        tokens = tokenize(line, where)
-        keyword = tokens[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise LoopGainError(f"{where}: .subckt inside {current.name}, which has no .ends yet")
-            if len(tokens) < 2 or "=" in tokens[1]:
-                raise LoopGainError(f"{where}: .subckt without a name")
-            ports, options = [], []
-            for token in tokens[2:]:
-                if options or "=" in token or token.lower() == "params:":
-                    options.append(token)
-                else:
-                    ports.append(token.lower())
-            current = Subcircuit(tokens[1].lower(), ports, options, where=where)
-            if current.name in definitions:
-                raise LoopGainError(f"{where}: {current.name} is defined twice")
-        elif keyword == ".ends":
-            if current is None:
-                raise LoopGainError(f"{where}: .ends outside a subcircuit")
-            if len(tokens) > 1 and tokens[1].lower() != current.name:
-                raise LoopGainError(f"{where}: .ends {tokens[1]} closes {current.name}")
-            definitions[current.name] = current
-            current = None
-        elif current is not None:
-            current.body.append((where, tokens))
-    if current is not None:
-        raise LoopGainError(f"{current.where}: {current.name} has no .ends")
-    return definitions
-
-
-def read_definitions(path):
-    return parse_definitions(read_text(path), str(path))
-
-
-# ELEMENTS AND GATES
-
-def parse_element(tokens, where):
-    name = tokens[0]
-    letter = name[0].lower()
-    if letter in "xm":
-        positional = 1
-        while positional < len(tokens) and "=" not in tokens[positional]:
-            positional += 1
-        if any("=" not in token for token in tokens[positional:]):
-            raise LoopGainError(f"{where}: {name} has a node after its parameters")
-        if positional < 3:
-            raise LoopGainError(f"{where}: {name} has no nodes")
-        nodes = [(k, tokens[k].lower()) for k in range(1, positional - 1)]
-        return Element(name, letter, tokens, nodes, tokens[positional - 1].lower(), where)
-    if letter in "crld":
-        if len(tokens) < 4 or "=" in tokens[1] or "=" in tokens[2]:
-            raise LoopGainError(f"{where}: {name} needs two nodes and a value")
-        nodes = [(1, tokens[1].lower()), (2, tokens[2].lower())]
-        return Element(name, letter, tokens, nodes, tokens[3].lower(), where)
-    return Element(name, letter, tokens, None, "", where)
-
-
-def elements_of(subcircuit):
-    return [parse_element(tokens, where) for where, tokens in subcircuit.body
-            if not tokens[0].startswith(".")]
-
-
-def nets_of(subcircuit):
-    nets = set(subcircuit.ports)
-    for element in elements_of(subcircuit):
-        nets.update(net for _, net in element.nodes or ())
-    return nets
-
-
-def is_mosfet(element):
-    return element.letter == "m" or (element.letter == "x" and KIT_MOSFET.match(element.model))
-
+# GATES
 
 def terminal_roles(element, definitions, reached=None, stack=()):
     """Each node of the element as gate, other or mixed; None for an element of unknown kind."""
-    if is_mosfet(element):
+    if netlist.is_mosfet(element):
         if len(element.nodes) != 4:
             raise LoopGainError(
                 f"{element.where}: MOSFET {element.name} has {len(element.nodes)} nodes, not 4")
         return [(index, net, "gate" if k == 1 else "other")
                 for k, (index, net) in enumerate(element.nodes)]
-    if element.letter in "crld" or (element.letter == "x" and element.model.startswith(KIT_DEVICE)):
+    if element.letter in "crld" or (element.letter == "x" and element.model.startswith(netlist.KIT_DEVICE)):
         return [(index, net, "other") for index, net in element.nodes]
     if element.letter == "x" and element.model in definitions:
         child = definitions[element.model]
@@ -211,7 +77,7 @@ def port_reach(name, port, definitions, reached=None, stack=()):
     if name in stack:
         raise LoopGainError(f"{name} instantiates itself")
     found = set()
-    for element in elements_of(definitions[name]):
+    for element in netlist.elements_of(definitions[name]):
         roles = terminal_roles(element, definitions, reached, stack + (name,))
         if roles is None:
             if port in (token.lower() for token in element.tokens[1:]):
@@ -240,7 +106,7 @@ def break_loops(definitions, cell=CELL, copy=COPY):
     if cell not in definitions:
         raise LoopGainError(f"the netlist has no subcircuit {cell}")
     integrator = definitions[cell]
-    nets = nets_of(integrator)
+    nets = netlist.nets_of(integrator)
     for net, gate_net in BREAKS.items():
         if net not in nets:
             raise LoopGainError(f"{cell} has no net {net}")
@@ -260,7 +126,7 @@ def break_loops(definitions, cell=CELL, copy=COPY):
         if tokens[0].startswith("."):
             lines.append(" ".join(tokens))
             continue
-        element = parse_element(tokens, where)
+        element = netlist.parse_element(tokens, where)
         roles = terminal_roles(element, definitions, reached)
         if roles is None:
             touched = [token.lower() for token in tokens[1:] if token.lower() in BREAKS]
@@ -311,7 +177,7 @@ def wire_load_lines(broken, definitions, wires):
         holder = holders[0]
         child = definitions[block]
         connection = dict(zip(child.ports, (net for _, net in holder.nodes)))
-        inner = nets_of(child)
+        inner = netlist.nets_of(child)
         nodes = []
         for port in load.ports:
             if port in connection:
@@ -413,24 +279,24 @@ def control_text():
     return "\n".join(lines)
 
 
-def build_deck(header, netlist):
-    definitions = read_definitions(netlist)
+def build_deck(header, cells):
+    definitions = netlist.read_definitions(cells)
     broken = break_loops(definitions)
 
     # bias and wire loads
-    includes = [f".include {header}", f".include {netlist}"]
+    includes = [f".include {header}", f".include {cells}"]
     if BIAS in definitions:
         bias = definitions[BIAS]
         bias_source = "the netlist"
     else:
-        bias = read_definitions(BIAS_SCHEMATIC).get(BIAS)
+        bias = netlist.read_definitions(BIAS_SCHEMATIC).get(BIAS)
         if bias is None:
             raise LoopGainError(f"{BIAS_SCHEMATIC} has no subcircuit {BIAS}")
         includes.append(f".include {BIAS_SCHEMATIC}")
         bias_source = str(BIAS_SCHEMATIC.relative_to(ROOT))
     wire_lines = []
     if broken.form == "schematic":
-        wires = read_definitions(WIRE_LOADS)
+        wires = netlist.read_definitions(WIRE_LOADS)
         wire_lines = ["* estimated wire loads of the blocks in the integrator cell",
                       *wire_load_lines(broken, definitions, wires)]
         includes.append(f".include {WIRE_LOADS}")
@@ -442,7 +308,7 @@ def build_deck(header, netlist):
     nets.update(OUTPUT_NETS)
     nets.update(BREAKS)
     nets.update(BREAKS.values())
-    copy = Subcircuit(COPY, broken.ports, [])
+    copy = netlist.Subcircuit(COPY, broken.ports, [])
     blocks = [
         "* BLOCKS",
         instance_line("Xbias", bias, nets),
@@ -607,7 +473,7 @@ def main(argv=None):
         run_ngspice(directory, deck)
         figures = {(state, loop): measure(directory, state, loop)
                    for state, _ in STATES for loop in LOOPS}
-    except LoopGainError as error:
+    except netlist.NetlistError as error:
         print(f"loopgain: {error}", file=sys.stderr)
         return 2
 

@@ -65,8 +65,8 @@ def replay_pattern():
 def per_cycle(pattern):
     """Input and bit of every cycle from 0, then one transfer each.
 
-    The clocks and the network keep running in reset, so the reset cycles take an input equal
-    to the reference that their bit selects, and their transfers carry no charge."""
+    Phase 2 is held off in reset. The reset cycles still take an input equal to the reference
+    that their bit selects, so a transfer there would carry no charge either."""
     return [(REFERENCE, 1)] * RELEASE + list(pattern) + [(0.0, 0)]
 
 

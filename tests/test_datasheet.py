@@ -7,8 +7,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "python"))
 
 import datasheet
+import records
 
 CASES = ROOT / "tests" / "cases"
 VALUES = CASES / "datasheet_values.csv"
@@ -29,7 +31,7 @@ class DatasheetTest(unittest.TestCase):
         self.addCleanup(folder.cleanup)
         self.folder = Path(folder.name)
         self.specs, self.corners = datasheet.read_specification()
-        self.values = datasheet.read_values(VALUES)
+        self.values = records.read_values(VALUES, datasheet.DatasheetError)
 
     def write(self, name, text):
         path = self.folder / name
@@ -105,7 +107,7 @@ class DatasheetTest(unittest.TestCase):
 
     def test_supply_of_the_whole_ip(self):
         self.write("run/startup/tt/run.log", "settle_us = 3.2\nsupply_ua = 371.4\n")
-        supply = datasheet.supply_figures(self.folder / "run")
+        supply = records.supply_figures(self.folder / "run", datasheet.CORNERS, datasheet.DatasheetError)
         self.assertEqual(supply, {"tt": 371.4})
         table = datasheet.figure_table(self.specs, self.values, supply)
         row = row_of(table, "Supply current of the whole IP")
@@ -115,16 +117,16 @@ class DatasheetTest(unittest.TestCase):
 
     def test_supply_absent_or_garbled(self):
         self.write("run/startup/tt/run.log", "settle_us = 0.999\n")
-        self.assertEqual(datasheet.supply_figures(self.folder / "run"), {})
+        self.assertEqual(records.supply_figures(self.folder / "run", datasheet.CORNERS, datasheet.DatasheetError), {})
         self.write("run/startup/tt/run.log", "supply_ua = 3x1\n")
         with self.assertRaisesRegex(datasheet.DatasheetError, "not a number"):
-            datasheet.supply_figures(self.folder / "run")
+            records.supply_figures(self.folder / "run", datasheet.CORNERS, datasheet.DatasheetError)
 
     # GARBLED VALUES
 
     def test_garbled_values(self):
         with self.assertRaisesRegex(datasheet.DatasheetError, "line 3: value is not a number"):
-            datasheet.read_values(GARBLED)
+            records.read_values(GARBLED, datasheet.DatasheetError)
 
     def test_broken_tables(self):
         cases = {
@@ -141,7 +143,7 @@ class DatasheetTest(unittest.TestCase):
             with self.subTest(case=name):
                 path = self.write("values.csv", text)
                 with self.assertRaisesRegex(datasheet.DatasheetError, message):
-                    datasheet.read_values(path)
+                    records.read_values(path, datasheet.DatasheetError)
 
     # COMMAND
 

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 import loopgain
+import netlist
 
 COMMAND = ROOT / "bin" / "loopgain"
 CASES = ROOT / "tests" / "cases"
@@ -26,16 +27,16 @@ AGREEMENT_DEG = 1.0
 def gates_on(text, nets):
     """Names of the MOSFETs in a netlist whose gate is on one of the nets."""
     found = []
-    for definition in loopgain.parse_definitions(text, "copy").values():
-        for element in loopgain.elements_of(definition):
-            if loopgain.is_mosfet(element) and element.nodes[1][1] in nets:
+    for definition in netlist.parse_definitions(text, "copy").values():
+        for element in netlist.elements_of(definition):
+            if netlist.is_mosfet(element) and element.nodes[1][1] in nets:
                 found.append(element.name)
     return found
 
 
 def element_lines(text):
     lines = {}
-    for definition in loopgain.parse_definitions(text, "netlist").values():
+    for definition in netlist.parse_definitions(text, "netlist").values():
         for _, tokens in definition.body:
             lines[tokens[0]] = " ".join(tokens)
     return lines
@@ -48,7 +49,7 @@ class NetlistBreakTest(unittest.TestCase):
         self.folder = Path(folder.name)
 
     def broken(self, text):
-        return loopgain.break_loops(loopgain.parse_definitions(text, "case"))
+        return loopgain.break_loops(netlist.parse_definitions(text, "case"))
 
     # EXTRACTED FORM
 
@@ -155,10 +156,10 @@ class NetlistBreakTest(unittest.TestCase):
             self.broken(text)
 
     def test_wire_loads_by_instance(self):
-        definitions = loopgain.read_definitions(SCHEMATIC)
+        definitions = netlist.read_definitions(SCHEMATIC)
         broken = loopgain.break_loops(definitions)
         lines = loopgain.wire_load_lines(broken, definitions,
-                                         loopgain.read_definitions(loopgain.WIRE_LOADS))
+                                         netlist.read_definitions(loopgain.WIRE_LOADS))
         self.assertIn("Xotawires 0 xloop.xota.tail xloop.xota.foldp xloop.xota.foldn xloop.xota.srcp "
                       "xloop.xota.srcn voutp voutn sump sumn ankercharge_ota_wires", lines)
         self.assertIn("Xcmfbwires 0 vcmfb xloop.xcmfb.crbotp xloop.xcmfb.crbotn "
@@ -168,10 +169,10 @@ class NetlistBreakTest(unittest.TestCase):
 
         # an inner net that the block does not have would be a load on nothing
         renamed = re.sub(r"\btail\b", "tailnode", SCHEMATIC.read_text())
-        definitions = loopgain.parse_definitions(renamed, "renamed")
+        definitions = netlist.parse_definitions(renamed, "renamed")
         with self.assertRaisesRegex(loopgain.LoopGainError, "loads tail, which ankercharge_ota does not have"):
             loopgain.wire_load_lines(loopgain.break_loops(definitions), definitions,
-                                     loopgain.read_definitions(loopgain.WIRE_LOADS))
+                                     netlist.read_definitions(loopgain.WIRE_LOADS))
 
     # BAD INPUT
 
@@ -195,7 +196,7 @@ class NetlistBreakTest(unittest.TestCase):
         )
         for name, text, message in cases:
             with self.subTest(name):
-                with self.assertRaisesRegex(loopgain.LoopGainError, message):
+                with self.assertRaisesRegex(netlist.NetlistError, message):
                     self.broken(text)
 
     def test_unreadable_files_refused(self):
@@ -204,8 +205,8 @@ class NetlistBreakTest(unittest.TestCase):
         for path, message in ((self.folder / "absent.spice", "cannot read .*absent"),
                               (binary, "not a text file")):
             with self.subTest(path.name):
-                with self.assertRaisesRegex(loopgain.LoopGainError, message):
-                    loopgain.read_definitions(path)
+                with self.assertRaisesRegex(netlist.NetlistError, message):
+                    netlist.read_definitions(path)
 
 
 class DeckTest(unittest.TestCase):

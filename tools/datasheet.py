@@ -43,11 +43,12 @@ MORE_ROWS = [
     ("clock_nonoverlap_max", "Clock non-overlap, largest", "ns", "{:.2f}", "schematic"),
     ("clock_supply", "Clock block supply current", "uA", "{:.1f}", "schematic"),
     ("noise_known_answer", "Noise bench against kT/C", "%", "{:.2f}", "schematic"),
+    ("pex_merge", "Merged extraction against Magic's, output increments", "% of step", "{:.5f}",
+     "extracted, both forms"),
 ]
 PRESENTATION = {row: (title.replace(" (stretch)", "").replace("+-", "±"), unit, style, view)
                 for row, title, unit, style, view in results_table.ROWS + MORE_ROWS}
 SUPPLY_ROW = "supply_current"
-SUPPLY_FIGURE = re.compile(r"^\s*supply_ua\s*=\s*(\S+)\s*$")
 
 PICTURE_WIDTH = 6.0      # inches
 PICTURE_DPI = 90
@@ -57,42 +58,7 @@ class DatasheetError(Exception):
     pass
 
 
-# VALUES
-
-def read_values(path):
-    """Every figure of a run's values.csv, keyed by (row, where)."""
-    try:
-        text = Path(path).read_text(encoding="utf-8")
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror or error}") from None
-    except UnicodeDecodeError:
-        raise DatasheetError(f"cannot read {path}: not a text file") from None
-
-    reader = csv.DictReader(text.splitlines())
-    missing = [name for name in ("row", "where", "value") if name not in (reader.fieldnames or [])]
-    if missing:
-        raise DatasheetError(f"{path}: no column {', '.join(missing)} in the header")
-    values = {}
-    for number, record in enumerate(reader, 2):
-        if None in record or None in record.values():
-            raise DatasheetError(f"{path} line {number}: the line does not match the header")
-        key = (record["row"].strip(), record["where"].strip())
-        if not key[0] or not key[1]:
-            raise DatasheetError(f"{path} line {number}: no row name or place")
-        try:
-            value = float(record["value"])
-        except ValueError:
-            raise DatasheetError(f"{path} line {number}: value is not a number "
-                                 f"({record['value']!r})") from None
-        if not math.isfinite(value):
-            raise DatasheetError(f"{path} line {number}: value is not finite ({record['value']})")
-        if key in values:
-            raise DatasheetError(f"{path} line {number}: {key[0]} at {key[1]} appears twice")
-        values[key] = value
-    if not values:
-        raise DatasheetError(f"{path} holds no figures")
-    return values
-
+# SPECIFICATION
 
 def read_specification(limits=LIMITS, config=CONFIG):
     """The specification's rows, then the configuration's own, and the corners."""
@@ -124,27 +90,6 @@ def summarize(values, row):
         "greatest": max(found) if found else None,
         "count": len(found),
     }
-
-
-def supply_figures(run):
-    """The startup bench's whole-IP supply current at each corner whose log prints it."""
-    figures = {}
-    for corner in CORNERS:
-        log = Path(run) / "startup" / corner / "run.log"
-        if not log.exists():
-            continue
-        lines = log.read_text(errors="replace").splitlines()
-        printed = [match.group(1) for match in map(SUPPLY_FIGURE.match, lines) if match]
-        if not printed:
-            continue
-        try:
-            value = float(printed[-1])
-        except ValueError:
-            raise DatasheetError(f"{log}: supply_ua is not a number ({printed[-1]!r})") from None
-        if not math.isfinite(value) or value <= 0:
-            raise DatasheetError(f"{log}: supply_ua is {printed[-1]}")
-        figures[corner] = value
-    return figures
 
 
 # TABLE
@@ -714,9 +659,9 @@ def main(argv=None):
     try:
         if not run.is_dir():
             raise DatasheetError(f"{run} is not a run folder")
-        values = read_values(run / "values.csv")
+        values = records.read_values(run / "values.csv", DatasheetError)
         specs, corners = read_specification()
-        supply = supply_figures(run)
+        supply = records.supply_figures(run, CORNERS, DatasheetError)
         if not LAYOUT.exists():
             raise DatasheetError(f"{LAYOUT} is missing")
         curves = load_curves(run)

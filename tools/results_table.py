@@ -4,6 +4,10 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+
+import records
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 # The benches that instantiate the integrator cell run its extracted netlist, the rest run the
 # blocks' schematics.
@@ -15,6 +19,7 @@ ROWS = [
     ("phase_margin", "Differential phase margin", "deg", "{:.1f}", "extracted"),
     ("cmfb_phase_margin", "CMFB phase margin", "deg", "{:.1f}", "extracted"),
     ("startup", "Start-up to 10 mV", "us", "{:.2f}", "extracted, controller as kit cells"),
+    ("reset_residue", "Output left by reset", "mV", "{:.2f}", "extracted, controller as kit cells"),
     ("supply_current", "Supply current", "uA", "{:.0f}", "extracted"),
     ("startup.supply_ua", "Supply current of the whole IP, with the controller", "uA", "{:.0f}",
      "extracted, controller as kit cells"),
@@ -50,12 +55,17 @@ PARAMETERS = [
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
-def main(path):
-    sys.path.insert(0, str(Path(__file__).resolve().parent))
-    from datasheet import read_values, supply_figures
+class TableError(Exception):
+    pass
 
-    values = read_values(path)
-    for corner, value in supply_figures(Path(path).parent).items():
+
+def main(path):
+    try:
+        values = records.read_values(path, TableError)
+        supply = records.supply_figures(Path(path).parent, CORNERS, TableError)
+    except TableError as error:
+        sys.exit(f"results_table: {error}")
+    for corner, value in supply.items():
         values[("startup.supply_ua", corner)] = value
     print("| Figure | Unit | View | " + " | ".join(CORNERS) + " |")
     print("|---|---|---|" + "---|" * len(CORNERS))

@@ -55,6 +55,10 @@ The schematics of the drawn blocks hold devices only. Every device drawn as more
 | rst | input | integrator reset, active high |
 | voutp, voutn | output | vcmo common mode, ±0.6 V differential |
 
+d needs 3 ns of setup to the fall of clk at the pins. d and rst pass latches that are transparent only in φ1, so neither can change a switch during φ2.
+
+While rst is high, reset switches hold the summing nodes at vcmi, the outputs at vcmo and the CMFB control node at its reference. The clocks block keeps φ1 running and holds the whole φ2 family low (p2, p2a, p2p and p2n low, p2b, p2pb and p2nb high), so no transfer disturbs the held nodes and the integrator leaves reset at zero (within 0.25 mV in the sign-off run). The latched reset changes only in φ1, so φ2 pulses are whole or absent. The output common mode needs about two cycles after the release to come within 10 mV of vcmo, because the reset switches inject common-mode charge when they open. That does not move the differential output.
+
 ## Controller
 
 ankercharge replaces the core's rst with rst_n and en, and adds ready and overload. The controller runs on the IP's clock and vdd.
@@ -111,7 +115,7 @@ model/ankercharge_model_defaults.svh holds the parameters that a chip simulation
 | Layout | ankercharge_integrator (OTA, CMFB, network) drawn by layout/core.py; bias and clocks not drawn |
 | DRC | KLayout and Magic full rules, zero errors (signoff/ankercharge_integrator.toml) |
 | LVS | match (Magic and Netgen through signoff); a flipped Ci unit is a planted fault that LVS refuses |
-| Extraction | capacitance only, `signoff extract`; the locked rows run on it wherever a bench instantiates the core |
+| Extraction | capacitance only, `signoff extract`; `make pex` merges Magic's parallel fingers (python/pexmerge.py, 223 transistors into 49) into build/extracted/ankercharge_integrator.merged.spice, which both configurations name as the integrator's extracted netlist, so the locked rows run on it wherever a bench instantiates the core; the pex_merge bench holds it to Magic's netlist at tt |
 | Model | model/ankercharge_model.sv, real-number SystemVerilog of ankercharge_core (see Model); its parameters come from block runs at each corner in the model bench, and its defaults from `make model` at tt |
 | Chip-simulation view | model/ankercharge.sv, the controller's RTL around ankercharge_model, with the ports of ankercharge |
 | Controller RTL | rtl/ankercharge_ctrl.sv, judged by ctrl_sim (self-checking bench around the model, and the reset test on the RTL and on the gate netlist) |
@@ -183,10 +187,11 @@ The tools are those of the machine: ngspice, Magic, Netgen, KLayout with its Pyt
 
 | Target | What it runs |
 |---|---|
-| make typ | draws the core, then the transfer bench at tt on its extraction |
-| make test | tests of the charge-sum, loop-gain, model-fit, comparison, spectrum, controller-bench, flow-report, netlist and datasheet code, with both loop benches at tt |
+| make typ | draws and extracts the core, then the transfer bench at tt on its merged extraction |
+| make test | tests of the charge-sum, loop-gain, model-fit, comparison, spectrum, controller-bench, flow-report, netlist, finger-merge, pex_merge and datasheet code, with both loop benches at tt |
 | make gds | draws build/gds/ankercharge_integrator.gds (never committed) |
-| make layout | draws and extracts the core and re-simulates the transfer bench at tt on the extraction |
+| make pex | extracts the drawn core with Magic (build/extracted/ankercharge_integrator.spice) and merges its parallel fingers into ankercharge_integrator.merged.spice beside it (neither committed) |
+| make layout | draws and extracts the core and re-simulates the transfer bench at tt on the merged extraction |
 | make picture | renders doc/layout.png from the layout script |
 | make corners | every bench at tt, ss_cold, ss_hot and ff_hot, logs and tables in results/corners |
 | make mc | transfer, 20 mismatch samples of 32 cycles at ss_cold, in results/mc |
@@ -207,17 +212,18 @@ The tools are those of the machine: ngspice, Magic, Netgen, KLayout with its Pyt
 | ota_dc | gain_db, gain_full_db | OTA, CMFB, bias and clocks with the clock running, output stepped from −1 V to +1 V by a bench servo; gain_db over ±0.6 V, gain_full_db over the whole staircase |
 | loop | pm_diff_deg, pm_cm_deg | command bench (bin/loopgain): double injection at the input-pair gates and the controlled sinks' gates of a copy of the integrator netlist, in both switch states |
 | loop_outputs | pm_diff_deg, pm_cm_deg | the same loops broken at the OTA outputs and the CMFB control node on the schematic; `make test` holds both break places within 1 degree of each other |
-| startup | settle_us, supply_ua | ankercharge (extracted core and the controller's cells) after a 1 us supply ramp, rst_n and en released at 1.5 us; void unless rst falls and ready rises within 10 ns of the 8th rising clock edge and the first transfer moves the output by its own step within 1 %; supply_ua is the whole IP's mean vdd current over the last 2 us |
+| startup | settle_us, supply_ua, reset_residue_mv | ankercharge (extracted core and the controller's cells) after a 1 us supply ramp, rst_n and en released at 1.5 us; void unless rst falls and ready rises within 10 ns of the 8th rising clock edge and the first transfer moves the output by its own step within 1 %; supply_ua is the whole IP's mean vdd current over the last 2 us; reset_residue_mv is the differential output 1 ns before the end of the φ1 in which reset is released |
 | noise | input_uvrms, kt_c_error_pct | .noise of the differential voltage across Cs in the transfer and sampling states, the sampling part never below 2kT/Cs, added in power, with a resistor on 1 pF at 85 C as its known answer; an estimate |
-| clocks | nonoverlap_ns, advance_ns, edge_ns, bit_errors, supply_ua | clocks with the network and CMFB as its load, d toggling just after clk rises |
+| clocks | nonoverlap_ns, advance_ns, edge_ns, bit_errors, supply_ua, d_setup_ns | clocks with the network and CMFB as its load: two cycles in reset, four with d changing 0.5 ns after clk rises and four with d changing at most 3 ns before clk falls at the pins (d_setup_ns, the longest measured); bit_errors counts every φ2 whose reference lines miss the bit or glitch, and every φ2 line that moves in reset |
+| pex_merge | step_diff_pct, magic_transistors, merged_transistors | command bench at tt (bin/pexbench): the transfer deck for 32 cycles on Magic's netlist and on the merged one, side by side; the worst difference of the per-transfer output increments in % of the 0.6 V step; fails unless every merged device has mult equal to its m and each group's w·m equals Magic's total width, void unless both runs reach 90 % of full scale in both signs |
 | ron | input_kohm, ref_kohm, reset_kohm | gate resistances, input gates swept over 0.6 to 1.2 V |
 | model | step_error_pct, out_peak_v, sfdr_db, the model's parameters | command bench (bin/modelbench), see below |
 | ctrl_sim | failures, unknown_outputs | command bench with no corners (bin/ctrlsim): benches/ctrl_tb.sv runs model/ankercharge.sv in the feed-forward loop through power-up, en dropped and raised, rst_n between edges, a −6 dBFS tone for 2,000 cycles, 100 cycles beyond full scale and its recovery, and en dropped during overload; benches/ctrl_reset_tb.sv checks rst, ready and overload for X or Z after every clock edge from the assertion of rst_n, on the RTL and on the gate netlist with the kit's cell models |
 | ctrl_flow | setup_slack_ns, hold_slack_ns, violations | command bench with no corners (bin/ctrlflow): the stock OpenROAD flow on sky130hd from flow/config.mk and flow/constraint.sdc (200 ns clock, derate 0.95 early and 1.05 late), then the final database timed with the slow and with the fast Liberty alone; violations is the detailed router's DRC count plus the antenna count |
 
-The model bench starts four ngspice runs together, one thread each: the gain curve (.dc of the OTA and CMFB in the hold state, a bench-only servo holding the common mode), a characterization transient of ankercharge_core (12 transfers that keep the output within ±0.3 V), a step response, and the compared transient, ankercharge_core for 100 transfers with vid = 0.54 V·sin(2πn/100) held through each cycle and the bits of the ideal feed-forward loop (quantizer on u + 2·x1 + x2, x1 += 0.5(u − v), x2 += 0.5·x1) replayed from a file that the bench writes. The parameters come from the first three runs only. Icarus then runs the model from its own reset on the same inputs, bits and release (benches/model_replay_tb.sv), and python/modelcompare.py takes the worst difference of the per-transfer output increments over transfers 3 to 100, in % of the 0.6 V full step. The clocks and the network keep running in reset, so the two reset cycles take vid = vref with d = 1, and their transfers carry no charge. The comparison is void unless the transistor output stays within 10 mV of zero up to the release, the first transfer after it moves the output by at least half its ideal step, and the increments reach beyond ±0.48 V. sfdr_db is a model figure: Icarus runs the same loop around the model with this corner's parameters for 65,536 cycles with a −6 dBFS tone on bin 73 (benches/model_sfdr_tb.sv), and python/spectrum.py takes the tone's power over the largest spur up to fs/256 in a Blackman-Harris spectrum.
+The model bench starts four ngspice runs together, one thread each: the gain curve (.dc of the OTA and CMFB in the hold state, a bench-only servo holding the common mode), a characterization transient of ankercharge_core (12 transfers that keep the output within ±0.3 V), a step response, and the compared transient, ankercharge_core for 100 transfers with vid = 0.54 V·sin(2πn/100) held through each cycle and the bits of the ideal feed-forward loop (quantizer on u + 2·x1 + x2, x1 += 0.5(u − v), x2 += 0.5·x1) replayed from a file that the bench writes. The parameters come from the first three runs only. Icarus then runs the model from its own reset on the same inputs, bits and release (benches/model_replay_tb.sv), and python/modelcompare.py takes the worst difference of the per-transfer output increments over transfers 3 to 100, in % of the 0.6 V full step. The clocks block holds φ2 off in reset, and the two reset cycles also take vid = vref with d = 1, so a transfer there would carry no charge either. The comparison is void unless the transistor output stays within 10 mV of zero up to the release, the first transfer after it moves the output by at least half its ideal step, and the increments reach beyond ±0.48 V. sfdr_db is a model figure: Icarus runs the same loop around the model with this corner's parameters for 65,536 cycles with a −6 dBFS tone on bin 73 (benches/model_sfdr_tb.sv), and python/spectrum.py takes the tone's power over the largest spur up to fs/256 in a Blackman-Harris spectrum.
 
-The transfer, settle and model benches instantiate ankercharge_core, the startup bench ankercharge, and the loop bench the integrator cell, so they run the extracted core. ota_dc, loop_outputs, noise, clocks and ron simulate single blocks on their schematics, with the estimated wire loads.
+The transfer, settle and model benches instantiate ankercharge_core, the startup bench ankercharge, and the loop bench the integrator cell, so they run the extracted core with its parallel fingers merged. pex_merge runs the transfer deck on Magic's netlist and on the merged one. ota_dc, loop_outputs, noise, clocks and ron simulate single blocks on their schematics, with the estimated wire loads.
 
 Every transient bench (transfer, settle, ota_dc, startup, clocks) starts in reset with clk high from an operating point that must converge. The loop and noise benches hold the switch gate lines in the state they measure and solve its operating point directly, and ron solves DC points. In every bench a failed operating point stops the run with an error instead of falling back to a transient start.
 
