@@ -7,6 +7,111 @@ this kind differ by about two times in speed, so run times are compared only as 
 measured in one sitting, and the budget is set on the slower kind, where the models
 configuration took 128 CPU minutes before the model bench existed.
 
+With the merged extraction
+--------------------------
+
+The targets are at most 100 CPU minutes for a clean-clone ``.ci/run`` on 8 cores and at most
+70 minutes on 2 cores of this machine, which leaves room within the 120 minutes on 2 cores of
+the slowest machine recorded (1.42 times slower). Since the benches simulate the integrator's
+extraction with its parallel fingers merged (49 transistors instead of Magic's 223), the run
+below meets both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clean-clone ``.ci/run``, 2026-12-25, empty HOME
+     - wall time
+     - CPU time
+   * - 8 cores: signoff/ankercharge.toml
+     - 14 min 53 s
+     - 4,914 s user, 42 s system
+   * - 8 cores: signoff/ankercharge_integrator.toml
+     - 13 s
+     - 28 s user, 2 s system
+   * - 8 cores: whole run
+     - 15 min 33 s
+     - 4,975 s user, 48 s system (84 CPU minutes)
+   * - 2 cores (``taskset -c 0,1``): signoff/ankercharge.toml
+     - 46 min 15 s
+     - 5,286 s user, 37 s system
+   * - 2 cores: signoff/ankercharge_integrator.toml
+     - 11 s
+     - 16 s user, 1 s system
+   * - 2 cores: whole run
+     - 46 min 48 s
+     - 5,321 s user, 42 s system (89 CPU minutes)
+
+Both runs ended in SIGNOFF PASS on both configurations with the same figures, every line of
+values.csv alike. The 2-core run was made right after the 8-core one on the same commit. On 2
+cores the spec check took 36 min 26 s and the faults check 9 min 49 s. Scaled by 1.42, the
+2-core run would take about 66 minutes on the slowest machine recorded, within its 120 minutes,
+and about 127 CPU minutes there. Two cores raise the CPU time of the same simulations a little,
+because the model bench's four simulations share two cores (cpu_s of 152 to 165 s against 136
+to 141 s on 8 cores).
+
+The CPU time of each bench in the 8-core run is below. signoff does not report CPU time per
+run, so each ngspice run is timed from its own folder (the deck written to the last line of
+its log). Each run has a core of its own, so that is close to its CPU time, but it also
+counts the time a run waits on a loaded machine, and the rows add up to about 5,250 s against
+the 5,023 s that the whole run measured. The model and pex_merge benches run several
+simulations at once and print their own CPU time (cpu_s), which is used for them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench (8-core run)
+     - runs
+     - CPU time
+   * - transfer, four corners of 100 cycles
+     - 4
+     - 662 s
+   * - transfer, 20 mismatch samples of 32 cycles at ss_cold
+     - 20
+     - 1,151 s
+   * - startup (the whole IP with the controller's cells)
+     - 4
+     - 784 s
+   * - model (cpu_s of its four simulations and Icarus)
+     - 4
+     - 554 s
+   * - ota_dc (clocked servo, schematic)
+     - 4
+     - 403 s
+   * - clocks (ten cycles, schematic)
+     - 4
+     - 279 s
+   * - pex_merge (Magic's netlist 113 s, merged 52 s)
+     - 1
+     - 165 s
+   * - ctrl_flow (cpu_s)
+     - 1
+     - 76 s
+   * - settle
+     - 4
+     - 55 s
+   * - loop, noise, ron, ctrl_sim
+     - 14
+     - 13 s
+   * - faults check: startup at tt on a clean and a patched copy (hold_never_ends)
+     - 2
+     - 311 s
+   * - faults check: model at tt on a clean and a patched copy (p1_taps_swapped, cpu_s)
+     - 2
+     - 277 s
+   * - faults check: clocks at four corners on the patched copy (p1a_on_late_tap)
+     - 4
+     - 487 s
+   * - faults check: settle at tt on a clean and a patched copy (d_latch_inverted)
+     - 2
+     - 36 s
+
+Against the last run on Magic's netlist (196 CPU minutes in a slow sitting, 156 in the one
+before), the merge halved every run on the extracted core: the model bench printed cpu_s of
+136 to 141 s per corner against 350 to 374 s, and the pex_merge bench itself ran Magic's
+netlist in 113 s and the merged one in 52 s for the same 32 cycles. The startup bench, which
+the controller's 54 cells bind, fell less, from about 290 s to about 196 s a corner. The
+clocks bench grew from six to ten cycles for the setup case of d.
+
 Longest single run
 ------------------
 
@@ -187,15 +292,12 @@ ff_hot), 1.4 times the first 8-core run's figures for the same simulations two h
 so the speed of this machine itself varied by that much within the day. The estimate for the
 slowest machine rests on the ratio of one earlier sitting and carries that uncertainty.
 
-What would cut it
------------------
+Merging the fingers
+-------------------
 
-The extracted netlist could be simulated with the parallel fingers of each transistor merged
-into one device with nf, which ngspice evaluates once. The extracted core makes the transfer
-runs 2.5 times slower than the schematic, and it is in the transfer, mismatch, settle, model
-and startup runs, which are nearly all of the CPU time. That eases no row, but it has not been
-tried, because signoff makes the extracted netlist that the decks simulate. The model bench's
-compared transient is a whole-circuit run of 102 cycles at every corner and cannot be
-shortened without shortening the replayed tone. Attempts on the startup bench are in the
-design notes (Controller): 30 cycles instead of 40 (kept), reltol 1e-3 (refused, because the
-controller's count broke at ff_hot) and KLU (4 to 15 %, not kept).
+The extracted netlist made the transfer runs 2.5 times slower than the schematic, because
+Magic extracts every finger as its own device. ``make pex`` now merges the parallel fingers
+into one device each, with m and mult equal to the count (design notes, Merged extraction),
+which is what the run at the top of this page measures. Attempts on the startup bench are in
+the design notes (Controller): 30 cycles instead of 40 (kept), reltol 1e-3 (refused, because
+the controller's count broke at ff_hot) and KLU (4 to 15 %, not kept).

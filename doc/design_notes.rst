@@ -558,6 +558,15 @@ The common mode took longer to settle after the release
    differential output, and the startup row keeps more than 1.4 us of margin, so the circuit
    was not changed for it.
 
+The transfer figures at the slow corners moved with the new reset
+   In the clean-clone CI run after the change, the charge error at ss_cold and ss_hot read
+   0.0132 and 0.0148 % against 0.0147 and 0.0160 % before, and the largest output at ss_hot
+   0.549 V against 0.529 V, while tt and ff_hot kept their figures within 0.0001 %. The merged
+   extraction landed in the same run, but it moved nothing at tt (pex_merge), so the likely
+   cause is the starting state. The transfer run now leaves reset at zero instead of up to
+   98 mV off, and its output takes another path through the state-dependent errors. The
+   largest output now reads 0.549 V at every corner, as it did at tt before.
+
 A missed bit voided the clocks run instead of counting
    In a sweep of the setup of d at ss_cold, a setup of 0.785 ns at the pins gave a wrong bit,
    so the expected reference line never moved, its edge measures failed and the run printed

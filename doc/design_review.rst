@@ -236,8 +236,8 @@ core with the controller's cells.
        of this machine. A last 8-core run took 196 CPU minutes and 35 minutes, because the same
        simulations ran 1.4 times slower on this machine that day. The startup bench with the controller's cells costs about four times
        the plan's 5 CPU minutes. Scaled to the slowest machine recorded, the run would take
-       about 132 minutes on 2 cores and over 200 CPU minutes. Unmet on that estimate, listed in
-       signoff/pending.
+       about 132 minutes on 2 cores and over 200 CPU minutes, which was unmet. The merged
+       extraction brought the run within the budget (R31).
    * - R27
      - The output reset gates hold the common mode within 10 mV of vcmo, so the startup row
        passes with a controller that never releases rst.
@@ -292,8 +292,10 @@ core with the controller's cells.
      - serious
      - Targets of at most 100 CPU minutes on 8 cores and 70 minutes on 2, set from the
        measured breakdown. The chopping mode is budgeted and measured before it is built.
-     - doc/ci_budget.rst, clean-clone ``.ci/run`` on 8 and on 2 cores. See there for the
-       figures and signoff/pending for what is unmet.
+     - doc/ci_budget.rst: clean-clone ``.ci/run`` of 2026-12-25 with the merged extraction,
+       84 CPU minutes and 15.5 minutes on 8 cores, 46.8 minutes on 2 cores (about 66 minutes
+       scaled to the slowest machine recorded). Both targets met, and the row left
+       signoff/pending. Fixed.
    * - R32
      - The hard macro's controller would not be the simulated one. The flow's final netlist
        has 60 logic cells of another mapping plus taps and fill and places its pins freely,

@@ -541,7 +541,9 @@ def render(label, specs, corners, values, supply, pictures, origin=None, documen
         "the last transfer left, and the core takes it when clk falls. d needs 3 ns of setup to "
         "the fall of clk. The controller samples d on the same edge.",
         "Asserting rst_n sets rst high and ready and overload low at once, without a clock edge. "
-        "While rst_n or en is low, rst stays high and holds the differential output at zero. Once "
+        "While rst_n or en is low, rst stays high and holds the differential output at zero. The "
+        "core keeps phase 1 running in reset and holds every phase-2 line off, so no transfer "
+        "disturbs the held nodes and the integrator leaves reset at zero. Once "
         "both are high, rst falls and ready rises on the 8th rising edge of clk, and the two "
         "synchronizer stages that the release and en pass count within these edges. The startup "
         "bench releases rst_n with en high at 1.5 us, so that edge comes at 3.0 us. When en falls, "
@@ -562,7 +564,8 @@ def render(label, specs, corners, values, supply, pictures, origin=None, documen
         "where each figure comes from:",
         "\n".join([
             "- extracted: a bench that instantiates the integrator core, which runs its extracted "
-            "netlist (capacitance only), with the bias and clocks blocks on their schematics",
+            "netlist (capacitance only, parallel fingers merged), with the bias and clocks blocks on "
+            "their schematics",
             "- schematic: a bench of a single block on its schematic, with estimated wire loads",
             "- model against extracted: the real-number model, with the parameters of that corner, "
             "against the replayed transient of the extracted core",

@@ -126,21 +126,22 @@ model/ankercharge_model_defaults.svh holds the parameters that a chip simulation
 
 ## Results
 
-The tables were printed by tools/results_table.py from the `signoff run signoff/ankercharge.toml` of the final clean-clone CI run of 2026-12-25 with the controller in place, made on 2 cores, which ended in SIGNOFF PASS. An 8-core run of the same benches gave the same figures. The noise row is a stretch row, so its miss gates nothing, and it stays listed in signoff/pending. The View column says where each figure comes from. "extracted" figures come from benches that instantiate the integrator core, which ran its extracted netlist (capacitance only) with the bias and clocks blocks on their schematics. "schematic" figures come from single-block benches with estimated wire loads. "extracted, controller as kit cells" comes from the startup bench, which runs ankercharge with the extracted core and the controller's sky130_fd_sc_hd netlist. "model against extracted" is the model bench's comparison of the model, with its parameters from that corner's block runs, against the replayed transient of the extracted core,, and "model" is a figure of the model alone. The controller's rows come from its Icarus benches on the RTL with the model (and the reset test also on the gate netlist) and from the routed controller, and are judged once, at tt. The whole IP's supply current is the startup bench's mean vdd current over its last 2 us with ready high, beside the locked supply row of the transfer bench, which measures the core alone. signoff's own table marks every row "on the schematic", because the undrawn bias and clocks blocks run from their schematics in the same benches; the run's netlists folder holds the extracted core it used.
+The tables were printed by tools/results_table.py from the `signoff run signoff/ankercharge.toml` of the clean-clone CI run of 2026-12-25 on 8 cores, with the merged extraction and the reset that holds φ2 off, which ended in SIGNOFF PASS. A 2-core run of the same commit gave the same figures. The noise row is a stretch row, so its miss gates nothing, and it stays listed in signoff/pending. The View column says where each figure comes from. "extracted" figures come from benches that instantiate the integrator core, which ran its extracted netlist (capacitance only, parallel fingers merged by `make pex`) with the bias and clocks blocks on their schematics. "schematic" figures come from single-block benches with estimated wire loads. "extracted, controller as kit cells" comes from the startup bench, which runs ankercharge with the extracted core and the controller's sky130_fd_sc_hd netlist. "model against extracted" is the model bench's comparison of the model, with its parameters from that corner's block runs, against the replayed transient of the extracted core, and "model" is a figure of the model alone. The controller's rows come from its Icarus benches on the RTL with the model (and the reset test also on the gate netlist) and from the routed controller, and are judged once, at tt. The whole IP's supply current is the startup bench's mean vdd current over its last 2 us with ready high, beside the locked supply row of the transfer bench, which measures the core alone. signoff's own table marks every row "on the schematic", because the undrawn bias and clocks blocks run from their schematics in the same benches; the run's netlists folder holds the extracted core it used.
 
 | Figure | Unit | View | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| Charge error after fit | % FS | extracted | 0.0103 | 0.0147 | 0.0160 | 0.0123 |
+| Charge error after fit | % FS | extracted | 0.0103 | 0.0132 | 0.0148 | 0.0122 |
 | Gain error against Cs/Ci | % | extracted | 0.042 | 0.026 | 0.030 | 0.052 |
 | Settling to 0.05 % | ns | extracted | 51.2 | 60.3 | 67.6 | 47.6 |
 | OTA gain over +-0.6 V | dB | schematic | 66.5 | 67.6 | 62.9 | 64.4 |
 | Differential phase margin | deg | extracted | 76.3 | 76.9 | 77.7 | 75.6 |
-| CMFB phase margin | deg | extracted | 87.7 | 82.9 | 86.3 | 88.7 |
-| Start-up to 10 mV | us | extracted, controller as kit cells | 1.00 | 3.30 | 3.40 | 0.90 |
+| CMFB phase margin | deg | extracted | 87.7 | 82.9 | 86.2 | 88.7 |
+| Start-up to 10 mV | us | extracted, controller as kit cells | 3.20 | 3.50 | 3.60 | 0.90 |
+| Output left by reset | mV | extracted, controller as kit cells | 0.22 | 0.21 | 0.16 | 0.20 |
 | Supply current | uA | extracted | 348 |  |  |  |
 | Supply current of the whole IP, with the controller | uA | extracted, controller as kit cells | 350 | 339 | 340 | 360 |
 | Input noise estimate (stretch) | uVrms | schematic |  |  | 192 | 221 |
-| Largest differential output | V | extracted | 0.546 | 0.549 | 0.529 | 0.549 |
+| Largest differential output | V | extracted | 0.549 | 0.549 | 0.549 | 0.549 |
 | Input gate Ron, 0.6 to 1.2 V | kohm | schematic | 0.78 | 1.84 | 1.34 | 0.42 |
 | Reference gate Ron | kohm | schematic | 0.25 | 0.28 | 0.31 | 0.14 |
 | Output reset gate Ron | kohm | schematic | 0.99 | 4.59 | 3.10 | 0.60 |
@@ -148,9 +149,9 @@ The tables were printed by tools/results_table.py from the `signoff run signoff/
 | Clock advance | ns | schematic | 1.27 | 1.78 | 1.86 | 1.04 |
 | Slowest gate edge | ns | schematic | 0.46 | 0.63 | 0.67 | 0.41 |
 | Bit errors on the reference lines |  | schematic | 0 | 0 | 0 | 0 |
-| Model step error, replayed tone | % FS | model against extracted | 0.0066 | 0.0039 | 0.0039 | 0.0094 |
+| Model step error, replayed tone | % FS | model against extracted | 0.0071 | 0.0040 | 0.0039 | 0.0091 |
 | Largest output, replayed tone | V | extracted | 0.361 | 0.361 | 0.361 | 0.360 |
-| SFDR of the modulator (stretch) | dB | model | 81.1 | 82.9 | 82.6 | 82.1 |
+| SFDR of the modulator (stretch) | dB | model | 81.2 | 81.4 | 82.3 | 81.7 |
 | Controller bench failures |  | RTL and model | 0 |  |  |  |
 | Unknown outputs after reset |  | RTL and gate-level | 0 |  |  |  |
 | Controller setup slack, slow and fast | ns | routed | 58.33 |  |  |  |
@@ -164,15 +165,15 @@ The tables were printed by tools/results_table.py from the `signoff run signoff/
 | A(0), OTA gain at the centre | dB | 69.2 | 69.7 | 68.7 | 68.0 |
 | Clip, negative | V | -1.000 | -1.000 | -0.931 | -1.000 |
 | Clip, positive | V | 1.000 | 1.000 | 0.931 | 1.000 |
-| Slew rate | V/us | 64.2 | 50.6 | 50.9 | 76.1 |
-| Settling time constant | ns | 4.75 | 5.38 | 6.27 | 4.56 |
-| Characterization fit residual | mV | 0.067 | 0.039 | 0.039 | 0.079 |
+| Slew rate | V/us | 64.2 | 50.5 | 50.9 | 76.0 |
+| Settling time constant | ns | 4.75 | 5.39 | 6.27 | 4.56 |
+| Characterization fit residual | mV | 0.065 | 0.039 | 0.039 | 0.078 |
 
 The model parameters come from the model bench at each corner: the gain curve from a .dc sweep of the OTA and CMFB schematics, k and vos from the characterization transient of the extracted core, and the slew rate and time constant from its step response. The ss_hot clip lies at ±0.931 V, where the gain falls below 40 dB; the other corners keep 40 dB to the end of the sweep. R is 0.5 at every corner.
 
-The same run gave these mismatch figures (20 fixed-seed samples, 32 cycles, ss_cold, extracted core): worst charge error 0.0097 % of full scale, and untrimmed output offset from −1.88 to +2.18 mV per transfer. The noise bench's known-answer case (a resistor on 1 pF at 85 C) read 0.54 % from kT/C. The drawn core alone (`signoff run signoff/ankercharge_integrator.toml`, same run) passed DRC in KLayout and Magic, LVS, extraction, its planted layout fault, and its differential phase margin of 75.6 to 76.9 degrees at tt, ss_cold and ff_hot, and ended in SIGNOFF PASS. The planted faults of both configurations were caught.
+The same run gave these mismatch figures (20 fixed-seed samples, 32 cycles, ss_cold, merged extraction with m and mult on each merged device): worst charge error 0.0094 % of full scale, and untrimmed output offset from −1.34 to +1.78 mV per transfer. The per-sample figures differ from those of Magic's netlist in earlier runs (0.0097 % and −1.88 to +2.18 mV), because a merged device takes one mismatch draw for its fingers where Magic's fingers took one each, so the draws differ, while the offset's standard deviation (0.92 mV against 0.97 mV) and the mean charge error (0.0069 % against 0.0072 %) stay close. The pex_merge bench at tt read 8.06e-5 % of the 0.6 V step between the output increments on Magic's netlist (223 transistors) and on the merged one (49). The noise bench's known-answer case (a resistor on 1 pF at 85 C) read 0.54 % from kT/C. The drawn core alone (`signoff run signoff/ankercharge_integrator.toml`, same run) passed DRC in KLayout and Magic, LVS, extraction, its planted layout fault, and its differential phase margin of 75.6 to 76.9 degrees at tt, ss_cold and ff_hot, and ended in SIGNOFF PASS. The planted faults of both configurations were caught.
 
-Limits are the specification's, in signoff/ankercharge.limits.toml. The noise row is a stretch row and stays above its 180 uVrms after three recorded attempts. The sweeps run by `make corners`, `make mc`, `make crossings`, `make timing` and `make model` keep their logs and tables in results/. The corners, mc, crossings and timing folders were recorded before the layout repair of the Cs column (design notes, Layout) and were not rerun after it.
+Limits are the specification's, in signoff/ankercharge.limits.toml. The noise row is a stretch row and stays above its 180 uVrms after three recorded attempts. The sweeps run by `make corners`, `make mc`, `make crossings`, `make timing` and `make model` keep their logs and tables in results/. The corners, mc, crossings and timing folders were recorded before the layout repair of the Cs column (design notes, Layout), and on Magic's unmerged netlist with φ2 running in reset, and were not rerun after those changes.
 
 ## Use
 
@@ -183,7 +184,7 @@ make typ     # the whole integrator at 1.8 V, 27 C, 5 MHz, for 100 cycles, with 
 make test    # the tests of the measurement, netlist and datasheet code, with both loop benches at tt
 ```
 
-The tools are those of the machine: ngspice, Magic, Netgen, KLayout with its Python module, Icarus Verilog 13 (iverilog, vvp), Yosys with read_slang, OpenROAD with the stock flow under $FLOW_HOME, Python 3 with numpy, GNU make, patch, the SKY130 PDK under $PDK_ROOT, and `signoff`, which is required. `make datasheet` installs matplotlib from the Python package registry into build/pylib when it is missing. `signoff run signoff/ankercharge.toml` runs every bench at every corner on the extracted core and judges each figure against the specification, and `signoff run signoff/ankercharge_integrator.toml` judges the drawn core alone (DRC, LVS, extraction and its phase margin). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) runs the tests, draws the core, synthesizes the controller's cell netlist, runs `signoff run` on each configuration, makes the datasheet again from that run's records, and prints the pending list, the wall and CPU time of each configuration, and the wall and CPU time of the whole run.
+The tools are those of the machine: ngspice, Magic, Netgen, KLayout with its Python module, Icarus Verilog 13 (iverilog, vvp), Yosys with read_slang, OpenROAD with the stock flow under $FLOW_HOME, Python 3 with numpy, GNU make, patch, the SKY130 PDK under $PDK_ROOT, and `signoff`, which is required. `make datasheet` installs matplotlib from the Python package registry into build/pylib when it is missing. `signoff run signoff/ankercharge.toml` runs every bench at every corner on the extracted core and judges each figure against the specification, and `signoff run signoff/ankercharge_integrator.toml` judges the drawn core alone (DRC, LVS, extraction and its phase margin). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) runs the tests, draws the core, extracts it and merges its fingers (`make pex`), synthesizes the controller's cell netlist, runs `signoff run` on each configuration, makes the datasheet again from that run's records, and prints the pending list, the wall and CPU time of each configuration, and the wall and CPU time of the whole run.
 
 | Target | What it runs |
 |---|---|
