@@ -2,12 +2,12 @@ import cmath
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import netlist
+import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "static_fixture.inc"
@@ -34,13 +34,6 @@ SECTION = re.compile(r"^\*\s+([A-Z][A-Z0-9 ,-]*)$")
 
 class LoopGainError(netlist.NetlistError):
     pass
-
-
-def read_text(path):
-    try:
-        return netlist.read_text(path)
-    except netlist.NetlistError as error:
-        raise LoopGainError(str(error)) from None
 
 
 # GATES
@@ -196,7 +189,7 @@ def wire_load_lines(broken, definitions, wires):
 def fixture_sections(path=FIXTURE, names=FIXTURE_SECTIONS):
     sections = {}
     title = None
-    for line in read_text(path).splitlines():
+    for line in netlist.read_text(path).splitlines():
         match = SECTION.match(line.strip())
         if match:
             title = match.group(1)
@@ -355,7 +348,7 @@ def build_deck(header, cells):
 # MEASUREMENT
 
 def read_sweep(path):
-    text = read_text(path)
+    text = netlist.read_text(path)
     rows = [line.split() for line in text.splitlines() if line.strip()]
     if len(rows) < 3:
         raise LoopGainError(f"{path} holds {max(len(rows) - 1, 0)} points, at least 2 are needed")
@@ -439,20 +432,10 @@ def run_ngspice(directory, deck):
         for loop in LOOPS:
             for injection in ("voltage", "current"):
                 (directory / f"{state}_{loop}_{injection}.dat").unlink(missing_ok=True)
-    (directory / DECK).write_text(deck)
-    log = directory / LOG
     try:
-        with open(log, "w") as stream:
-            result = subprocess.run(["ngspice", "-b", DECK], cwd=directory,
-                                    stdout=stream, stderr=subprocess.STDOUT)
-    except OSError as error:
-        raise LoopGainError(f"cannot run ngspice: {error.strerror or error}") from None
-    if result.returncode:
-        raise LoopGainError(f"ngspice exit code {result.returncode}, see {log}")
-    errors = [line.strip() for line in read_text(log).splitlines()
-              if re.match(r"\s*error\b", line, re.IGNORECASE)]
-    if errors:
-        raise LoopGainError(f"ngspice: {errors[0]} (see {log})")
+        ngspice.run(directory, deck, DECK, LOG)
+    except ngspice.SimulationError as error:
+        raise LoopGainError(str(error)) from None
 
 
 # COMMAND

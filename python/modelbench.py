@@ -11,6 +11,7 @@ from pathlib import Path
 
 import modelcompare
 import modelfit
+import ngspice
 import spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -111,28 +112,6 @@ def core_deck(title, header, netlist, cycles):
     return deck(title, header, netlist, "core_run.inc", lines)
 
 
-def start(directory, deck_text):
-    directory.mkdir(parents=True, exist_ok=True)
-    (directory / "run.sp").write_text(deck_text)
-    log = open(directory / "run.log", "w")
-    try:
-        return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=directory,
-                                stdout=log, stderr=subprocess.STDOUT), log
-    except OSError as error:
-        raise BenchError(f"cannot run ngspice: {error.strerror or error}") from None
-
-
-def finish(name, directory, process, log):
-    code = process.wait()
-    log.close()
-    text = (directory / "run.log").read_text(errors="replace")
-    if code:
-        raise BenchError(f"{name}: ngspice exit code {code}, see {directory / 'run.log'}")
-    errors = [line.strip() for line in text.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
-    if errors:
-        raise BenchError(f"{name}: ngspice: {errors[0]} (see {directory / 'run.log'})")
-
-
 # CAPACITOR RATIO
 
 def capacitor_ratio(netlist):
@@ -226,15 +205,7 @@ def bench(header, netlist, directory):
         "step": deck("step response", header, netlist, "step.inc"),
         "replay": core_deck("replayed tone", header, netlist, per_cycle(replay)),
     }
-    started = {name: (directory / name, *start(directory / name, text)) for name, text in runs.items()}
-    failures = []
-    for name, (folder, process, log) in started.items():
-        try:
-            finish(name, folder, process, log)
-        except BenchError as error:
-            failures.append(str(error))
-    if failures:
-        raise BenchError("; ".join(failures))
+    ngspice.run_together({name: (directory / name, text) for name, text in runs.items()})
 
     # parameters from the block runs
     curve = modelfit.read_columns(directory / "gain" / "gain.dat", ["vout", "input"])
@@ -297,7 +268,8 @@ def main(argv=None):
             environment[name] = os.environ[name]
         figures, comparison, sfdr = bench(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
                                           environment["SIGNOFF_DIR"])
-    except (BenchError, modelfit.FitError, modelcompare.CompareError, spectrum.SpectrumError) as error:
+    except (BenchError, ngspice.SimulationError, modelfit.FitError, modelcompare.CompareError,
+            spectrum.SpectrumError) as error:
         print(f"modelbench: {error}", file=sys.stderr)
         return 2
 

@@ -1,12 +1,12 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import chargesum
 import netlist
+import ngspice
 import pexmerge
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,7 +20,6 @@ STEP_VOLTS = 0.6
 RECORD = "transfer_record.dat"
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 CYCLES_LINE = re.compile(r"^\s*\.param\s+cycles\s*=\s*\S+\s*$", re.IGNORECASE)
-LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -153,36 +152,6 @@ def step_difference(magic, merged):
     return 100 * max(abs(a - b) for a, b in steps) / STEP_VOLTS
 
 
-# SIMULATION
-
-def start(directory, deck):
-    directory.mkdir(parents=True, exist_ok=True)
-    (directory / RECORD).unlink(missing_ok=True)
-    (directory / "run.sp").write_text(deck)
-    log = open(directory / "run.log", "w")
-    try:
-        return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=directory,
-                                stdout=log, stderr=subprocess.STDOUT), log
-    except OSError as error:
-        log.close()
-        raise BenchError(f"cannot run ngspice: {error.strerror or error}") from None
-
-
-def finish(run, directory, process, log):
-    """Wait for one ngspice run and return its CPU seconds."""
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    log.close()
-    text = (directory / "run.log").read_text(errors="replace")
-    if process.returncode:
-        raise BenchError(f"the {run} run: ngspice exit code {process.returncode}, "
-                         f"see {directory / 'run.log'}")
-    errors = [line.strip() for line in text.splitlines() if LOG_ERROR.search(line)]
-    if errors:
-        raise BenchError(f"the {run} run: ngspice: {errors[0]} (see {directory / 'run.log'})")
-    return usage.ru_utime + usage.ru_stime
-
-
 # COMMAND
 
 def bench(header, cells, directory, magic_path=MAGIC):
@@ -202,21 +171,10 @@ def bench(header, cells, directory, magic_path=MAGIC):
 
     # both runs side by side
     runs = {"magic": magic_cells, "merged": Path(cells)}
-    started = {}
-    seconds, failures = {}, []
-    try:
-        for run, path in runs.items():
-            started[run] = (directory / run, *start(directory / run, transfer_deck(header, path)))
-    finally:
-        # A run already started is waited for even when the next cannot start, so that no
-        # ngspice outlives the bench.
-        for run, (folder, process, log) in started.items():
-            try:
-                seconds[run] = finish(run, folder, process, log)
-            except BenchError as error:
-                failures.append(str(error))
-    if failures:
-        raise BenchError("; ".join(failures))
+    for run in runs:
+        (directory / run / RECORD).unlink(missing_ok=True)
+    seconds = ngspice.run_together({run: (directory / run, transfer_deck(header, path))
+                                    for run, path in runs.items()})
 
     # records
     records = {run: read_record(directory / run / RECORD) for run in runs}
@@ -240,7 +198,7 @@ def main(argv=None):
             environment[name] = os.environ[name]
         figures = bench(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
                         environment["SIGNOFF_DIR"])
-    except (BenchError, netlist.NetlistError) as error:
+    except (BenchError, netlist.NetlistError, ngspice.SimulationError) as error:
         print(f"pexbench: {error}", file=sys.stderr)
         return 2
 

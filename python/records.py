@@ -6,19 +6,21 @@ from pathlib import Path
 SUPPLY_FIGURE = re.compile(r"^\s*supply_ua\s*=\s*(\S+)\s*$")
 
 
-def read_table(path, names, error):
-    """Named columns of a whitespace table with a header line, as wrdata writes it.
-
-    Every failure raises error (an exception class) with a message that names the file.
-    """
+def read_text(path, error):
     try:
-        with open(path, encoding="utf-8") as stream:
-            lines = stream.read().splitlines()
+        return Path(path).read_text(encoding="utf-8")
     except OSError as failure:
         raise error(f"cannot read {path}: {failure.strerror or failure}") from None
     except UnicodeDecodeError:
         raise error(f"cannot read {path}: not a text file") from None
 
+
+def read_table(path, names, error):
+    """Named columns of a whitespace table with a header line, as wrdata writes it.
+
+    Every failure raises error (an exception class) with a message that names the file.
+    """
+    lines = read_text(path, error).splitlines()
     numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
     if not numbered:
         raise error(f"{path} is empty")
@@ -54,14 +56,7 @@ def read_table(path, names, error):
 
 def read_values(path, error):
     """Every figure of a run's values.csv, keyed by (row, where)."""
-    try:
-        text = Path(path).read_text(encoding="utf-8")
-    except OSError as failure:
-        raise error(f"cannot read {path}: {failure.strerror or failure}") from None
-    except UnicodeDecodeError:
-        raise error(f"cannot read {path}: not a text file") from None
-
-    reader = csv.DictReader(text.splitlines())
+    reader = csv.DictReader(read_text(path, error).splitlines())
     missing = [name for name in ("row", "where", "value") if name not in (reader.fieldnames or [])]
     if missing:
         raise error(f"{path}: no column {', '.join(missing)} in the header")

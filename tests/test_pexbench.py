@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 import netlist
+import ngspice
 import pexbench
 import pexmerge
 
@@ -188,8 +189,8 @@ class CommandTest(unittest.TestCase):
             magic.write_text(cell_text())
             cells = folder / "cells.spice"
             cells.write_text(pexmerge.merge_text(cell_text(), "case")[0])
-            with self.assertRaisesRegex(pexbench.BenchError,
-                                        r"the magic run: ngspice.*; the merged run: ngspice"):
+            with self.assertRaisesRegex(ngspice.SimulationError,
+                                        r"^magic: ngspice exit code 1, .*; merged: ngspice exit code 1, "):
                 pexbench.bench(header, cells, folder / "run", magic)
             self.assertTrue((folder / "run" / "magic" / "run.log").exists())
             self.assertFalse((folder / "run" / "merged" / pexbench.RECORD).exists())

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 import argparse
-import csv
 import math
 import os
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -19,6 +17,7 @@ import loopgain
 import modelbench
 import modelcompare
 import modelfit
+import netlist
 import records
 import results_table
 import spectrum
@@ -671,7 +670,7 @@ def main(argv=None):
         pictures = draw(curves, arguments.pictures)
         text = render(label, specs, corners, values, supply, pictures, origin_of(run),
                       arguments.output)
-    except (DatasheetError, chargesum.ChargeSumError, loopgain.LoopGainError, modelfit.FitError,
+    except (DatasheetError, chargesum.ChargeSumError, netlist.NetlistError, modelfit.FitError,
             modelcompare.CompareError, spectrum.SpectrumError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 2

@@ -57,7 +57,7 @@ The schematics of the drawn blocks hold devices only. Every device drawn as more
 
 d needs 3 ns of setup to the fall of clk at the pins. d and rst pass latches that are transparent only in φ1, so neither can change a switch during φ2.
 
-While rst is high, reset switches hold the summing nodes at vcmi, the outputs at vcmo and the CMFB control node at its reference. The clocks block keeps φ1 running and holds the whole φ2 family low (p2, p2a, p2p and p2n low, p2b, p2pb and p2nb high), so no transfer disturbs the held nodes and the integrator leaves reset at zero (within 0.25 mV in the sign-off run). The latched reset changes only in φ1, so φ2 pulses are whole or absent. The output common mode needs about two cycles after the release to come within 10 mV of vcmo, because the reset switches inject common-mode charge when they open. That does not move the differential output.
+While rst is high, reset switches hold the summing nodes at vcmi, the outputs at vcmo and the CMFB control node at its reference. The clocks block keeps φ1 running and holds the whole φ2 family low (p2, p2a, p2p and p2n low, p2b, p2pb and p2nb high), so no transfer disturbs the held nodes and the integrator leaves reset at zero (0.16 to 0.22 mV over the four corners on the merged extraction, in the clean-clone CI run of 2026-12-25). The latched reset changes only in φ1, so φ2 pulses are whole or absent. The output common mode needs about two cycles after the release to come within 10 mV of vcmo (start-up 3.2 us at tt in the same run, against 1.0 us while φ2 ran in reset), because the reset switches inject common-mode charge when they open. That does not move the differential output.
 
 ## Controller
 
