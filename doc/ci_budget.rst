@@ -49,7 +49,11 @@ and about 127 CPU minutes there. Two cores raise the CPU time of the same simula
 because the model bench's four simulations share two cores (cpu_s of 152 to 165 s against 136
 to 141 s on 8 cores).
 
-The CPU time of each bench in the 8-core run is below. signoff does not report CPU time per
+A last clean-clone run on 8 cores, on the commit that runs every bench's ngspice through one
+shared runner, ended in SIGNOFF PASS on both configurations with every line of values.csv
+equal to the runs above, in 15 min 9 s and 4,823 s user plus 44 s system (81 CPU minutes).
+
+The CPU time of each bench in the first 8-core run is below. signoff does not report CPU time per
 run, so each ngspice run is timed from its own folder (the deck written to the last line of
 its log). Each run has a core of its own, so that is close to its CPU time, but it also
 counts the time a run waits on a loaded machine, and the rows add up to about 5,250 s against
