@@ -18,7 +18,7 @@ typ: pex
 
 # the drawn core (OTA, CMFB and network); the GDS is never committed
 gds:
-	$(PYTHON) layout/core.py $(GDS)
+	$(PYTHON) layout/integrator.py $(GDS)
 
 # Magic's extraction of the drawn core, and the copy with its parallel fingers merged, which
 # every bench simulates; neither is committed
@@ -32,7 +32,7 @@ layout: pex
 
 # doc/layout.png, rendered by the layout script with the PDK's layer colours
 picture:
-	$(PYTHON) layout/core.py $(GDS) --png doc/layout.png
+	$(PYTHON) layout/integrator.py $(GDS) --png doc/layout.png
 
 test:
 	python3 -m unittest discover -s tests -v

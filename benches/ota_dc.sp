@@ -34,10 +34,12 @@ Xinvd db 0 0 vddb vddb d sky130_fd_sc_hd__inv_2
 Xbias vdd 0 ibias vbp vbpc vbnc vbcm vcmi ankercharge_bias
 Xota vdd 0 sump sumn voutp voutn vbp vbpc vbnc ibias vcmfb ankercharge_ota
 Xcmfb vdd 0 voutp voutn vcmo vbcm vcmfb p1 p1b p2 p2b rsti ankercharge_cmfb
-* estimated wire loads of the blocks drawn in the integrator cell
+Xclocks vdd 0 clk d rst p1 p1b p1a p2 p2b p2a p2p p2pb p2n p2nb rsti rstib ankercharge_clocks
+* estimated wire loads of the blocks drawn in the core
 Xotawires 0 xota.tail xota.foldp xota.foldn xota.srcp xota.srcn voutp voutn sump sumn ankercharge_ota_wires
 Xcmfbwires 0 vcmfb xcmfb.crbotp xcmfb.crbotn ankercharge_cmfb_wires
-Xclocks vdd 0 clk d rst p1 p1b p1a p2 p2b p2a p2p p2pb p2n p2nb rsti rstib ankercharge_clocks
+Xbiaswires 0 ibias vbp vbpc vbnc vbcm ankercharge_bias_wires
+Xclockswires 0 p1 p1b p1a p2 p2b p2a p2p p2pb p2n p2nb rsti rstib ankercharge_clocks_wires
 XCLp voutp 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCLn voutn 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * the integrating capacitors' bottom plates, which load the outputs in the integrator

@@ -44,7 +44,8 @@ Xota vdd 0 sump sumn ovp ovn vbp vbpc vbnc ibias gcm ankercharge_ota
 Xcmfb vdd 0 voutp voutn vcmo vbcm ccm p1 p1b p2 p2b rsti ankercharge_cmfb
 Xnetwork vdd 0 vinp vinn vrefp vrefn vcmi vcmo sump sumn voutp voutn
 + p1 p1b p1a p2a p2p p2pb p2n p2nb rsti rstib ankercharge_network
-* estimated wire loads of the blocks drawn in the integrator cell
+* estimated wire loads of the blocks drawn in the core
+Xbiaswires 0 ibias vbp vbpc vbnc vbcm ankercharge_bias_wires
 Xotawires 0 xota.tail xota.foldp xota.foldn xota.srcp xota.srcn ovp ovn sump sumn ankercharge_ota_wires
 Xcmfbwires 0 ccm xcmfb.crbotp xcmfb.crbotn ankercharge_cmfb_wires
 Xnetworkwires 0 xnetwork.leftp xnetwork.leftn xnetwork.rightp xnetwork.rightn sump sumn voutp voutn ankercharge_network_wires

@@ -39,10 +39,4 @@ Xrcasn vbcm vbnc rfold vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18
 Xrsink rfold vbn vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=2 ad=4.18 as=4.18 pd=29.38 ps=29.38
 Xrcm rfold vbcm vss vss sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
-* ESTIMATED WIRE LOADS
-Cwvbn vbn vss 30f
-Cwvbp vbp vss 30f
-Cwvbpc vbpc vss 20f
-Cwvbnc vbnc vss 20f
-Cwvbcm vbcm vss 20f
 .ends ankercharge_bias

@@ -151,18 +151,4 @@ Xrsti_p rsti rst_store vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 Xrstib_n rstib rst_latched vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrstib_p rstib rst_latched vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ESTIMATED WIRE LOADS
-* switch lines run along both capacitor arrays
-Cwire_p1 p1 vss 25f
-Cwire_p1b p1b vss 25f
-Cwire_p1a p1a vss 20f
-Cwire_p2 p2 vss 20f
-Cwire_p2b p2b vss 20f
-Cwire_p2a p2a vss 20f
-Cwire_p2p p2p vss 25f
-Cwire_p2pb p2pb vss 25f
-Cwire_p2n p2n vss 25f
-Cwire_p2nb p2nb vss 25f
-Cwire_rsti rsti vss 20f
-Cwire_rstib rstib vss 20f
 .ends ankercharge_clocks

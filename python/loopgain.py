@@ -18,6 +18,7 @@ BIAS_SCHEMATIC = ROOT / "circuits" / "bias.spice"
 CELL = "ankercharge_integrator"
 COPY = "ankercharge_integrator_loop"
 BIAS = "ankercharge_bias"
+OUTER_BLOCKS = (BIAS, "ankercharge_clocks")  # beside the integrator in the core, not inside it
 INSTANCE = "Xloop"
 BREAKS = {"sump": "sump_gate", "sumn": "sumn_gate", "vcmfb": "vcmfb_gate"}
 BENCH_NETS = {"vss": "0", "vbn": "ibias"}  # the bias input current flows into vbn
@@ -163,6 +164,8 @@ def wire_load_lines(broken, definitions, wires):
     lines = []
     for name, load in wires.items():
         block = name.removesuffix("_wires")
+        if block in OUTER_BLOCKS:
+            continue
         holders = [element for element in broken.instances if element.model == block]
         if len(holders) != 1:
             raise LoopGainError(f"{CELL} holds {len(holders)} instances of {block}, "
@@ -287,12 +290,16 @@ def build_deck(header, cells):
             raise LoopGainError(f"{BIAS_SCHEMATIC} has no subcircuit {BIAS}")
         includes.append(f".include {BIAS_SCHEMATIC}")
         bias_source = str(BIAS_SCHEMATIC.relative_to(ROOT))
+    # The bias block runs from its schematic here, so its lines carry their estimated loads.
+    wires = netlist.read_definitions(WIRE_LOADS)
+    includes.append(f".include {WIRE_LOADS}")
+    bias_wires = wires.get(BIAS + "_wires")
+    if bias_wires is None:
+        raise LoopGainError(f"{WIRE_LOADS} has no subcircuit {BIAS}_wires")
     wire_lines = []
     if broken.form == "schematic":
-        wires = netlist.read_definitions(WIRE_LOADS)
         wire_lines = ["* estimated wire loads of the blocks in the integrator cell",
                       *wire_load_lines(broken, definitions, wires)]
-        includes.append(f".include {WIRE_LOADS}")
 
     # fixture and blocks
     fixture = fixture_sections()
@@ -305,6 +312,7 @@ def build_deck(header, cells):
     blocks = [
         "* BLOCKS",
         instance_line("Xbias", bias, nets),
+        instance_line("Xbiaswires", bias_wires, nets),
         instance_line(INSTANCE, copy, nets),
         *wire_lines,
         "XCLp voutp 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66",

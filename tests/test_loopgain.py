@@ -228,8 +228,10 @@ class DeckTest(unittest.TestCase):
         self.assertEqual(bias_source, "circuits/bias.spice")
         self.assertIn(f".include {loopgain.BIAS_SCHEMATIC}\n", deck)
         self.assertIn(f".include {netlist}\n", deck)
-        self.assertNotIn("wire_loads", deck)
-        self.assertNotIn("_wires", deck)
+        # the bias schematic carries its line loads, the extracted integrator none of its own
+        self.assertIn("Xbiaswires 0 ibias vbp vbpc vbnc vbcm ankercharge_bias_wires\n", deck)
+        self.assertNotIn("Xotawires", deck)
+        self.assertNotIn("Xnetworkwires", deck)
         self.assertIn("Xbias vdd 0 ibias vbp vbpc vbnc vbcm vcmi ankercharge_bias\n", deck)
         self.assertIn("Xloop vdd 0 vinp vinn vrefp vrefn vcmi vcmo vbp vbpc vbnc ibias vbcm p1 p1b p1a "
                       "p2 p2b p2a p2p p2pb p2n p2nb rsti rstib voutp voutn sump sumn vcmfb sump_gate "
