@@ -7,8 +7,8 @@ RESULTS := results
 TRANSFER_RUNS := build/signoff/ankercharge.sim.transfer/spec
 
 PYTHON := python3
-GDS := build/gds/ankercharge_integrator.gds
-EXTRACTED := build/extracted/ankercharge_integrator
+GDS := build/gds
+EXTRACTED := build/extracted
 
 .PHONY: typ test corners mc crossings timing stimulus signoff gds pex layout picture model ctrl datasheet
 
@@ -16,23 +16,28 @@ EXTRACTED := build/extracted/ankercharge_integrator
 typ: pex
 	$(SIM) transfer --corner tt --samples 0
 
-# the drawn core (OTA, CMFB and network); the GDS is never committed
+# the drawn blocks and the whole core; the GDS is never committed
 gds:
-	$(PYTHON) layout/integrator.py $(GDS)
+	$(PYTHON) layout/integrator.py $(GDS)/ankercharge_integrator.gds
+	$(PYTHON) layout/bias.py $(GDS)/ankercharge_bias.gds
+	$(PYTHON) layout/clocks.py $(GDS)/ankercharge_clocks.gds
+	$(PYTHON) layout/core.py $(GDS)/ankercharge_core.gds
 
-# Magic's extraction of the drawn core, and the copy with its parallel fingers merged, which
-# every bench simulates; neither is committed
+# Magic's extractions of the drawn integrator (for the loop bench) and of the whole core, and
+# their copies with the parallel fingers merged, which the benches simulate; none is committed
 pex: gds
 	signoff extract -D extracted= signoff/ankercharge_integrator.toml ankercharge_integrator
-	$(PYTHON) python/pexmerge.py $(EXTRACTED).spice $(EXTRACTED).merged.spice
+	$(PYTHON) python/pexmerge.py $(EXTRACTED)/ankercharge_integrator.spice $(EXTRACTED)/ankercharge_integrator.merged.spice
+	signoff extract -D core_extracted= $(CONFIG) ankercharge_core
+	$(PYTHON) python/pexmerge.py $(EXTRACTED)/ankercharge_core.spice $(EXTRACTED)/ankercharge_core.merged.spice
 
-# draws, extracts and re-simulates the integrator at tt on its extracted netlist
+# draws and extracts every block and the core, and re-simulates the transfer at tt on the core's extraction
 layout: pex
 	$(SIM) transfer --corner tt --samples 0
 
-# doc/layout.png, rendered by the layout script with the PDK's layer colours
+# doc/layout.png, the whole core rendered by its layout script with the PDK's layer colours
 picture:
-	$(PYTHON) layout/integrator.py $(GDS) --png doc/layout.png
+	$(PYTHON) layout/core.py $(GDS)/ankercharge_core.gds --png doc/layout.png
 
 test:
 	python3 -m unittest discover -s tests -v
@@ -83,7 +88,7 @@ timing: pex
 
 signoff: pex
 	signoff run $(CONFIG)
-	signoff run signoff/ankercharge_integrator.toml
+	for config in integrator bias clocks core; do signoff run signoff/ankercharge_$$config.toml || exit 1; done
 
 # The model bench at tt, then the model's default parameters from that run. The defaults file
 # is generated and committed; its first lines name the run.

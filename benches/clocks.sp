@@ -1,8 +1,11 @@
-ankercharge clocks with the switch network as load
-.include circuits/clocks.spice
-.include circuits/network.spice
+ankercharge clocks inside the core
+.include circuits/ankercharge_core.spice
+.include circuits/integrator.spice
+.include circuits/bias.spice
+.include circuits/ota.spice
 .include circuits/cmfb.spice
-.include benches/wire_loads.inc
+.include circuits/network.spice
+.include circuits/clocks.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param period = 200n
@@ -13,76 +16,44 @@ ankercharge clocks with the switch network as load
 .param edge = 1n
 .param d_hold = 0.5n      $ rst, and d up to the setup cycles, change this long after clk rises
 .param d_setup = 2.9n     $ d in the setup cycles changes this long before clk falls
+.param supply_ramp = 0
 .csparam period = {period}
 .csparam reset_cycles = {reset_cycles}
 .csparam hold_cycles = {hold_cycles}
 .csparam cycles = {cycles}
 
-* SUPPLIES
-vdd vdd 0 {vdd}
-vclocks vdd vdd_clocks 0     $ ammeter for the clocks block alone
+* SUPPLIES AND ANALOG INPUTS
+* The input stays at zero, so the output only follows the bit and never clips.
+.include fixture_sources.inc
+Vstim stim 0 0
 
 * STIMULUS
-* The sources carry the complement, since each one reaches the block through a kit inverter.
+* The sources carry the complement, since each one reaches the core through a kit inverter.
 * d toggles every cycle, first just after clk rises (hold) and from the setup cycles on just
 * before clk falls (setup). The two trains agree at the clk rise where d_in changes over.
 * d_setup is a little under the datasheet's 3 ns, because the two kit inverters differ in delay
 * and the bench requires at most 3 ns at the pins.
-vclk clk_in 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
+vclk clkb 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
 vd_hold d_hold_in 0 pulse(0 {vdd} {period+d_hold} {edge} {edge} {period-edge} {2*period})
 vd_setup d_setup_in 0 pulse(0 {vdd} {1.5*period-d_setup} {edge} {edge} {period-edge} {2*period})
-bd d_in 0 v = time < {(reset_cycles + hold_cycles)*period} ? v(d_hold_in) : v(d_setup_in)
-vrst rst_in 0 pulse(0 {vdd} {reset_cycles*period+d_hold} {edge} {edge} {2*cycles*period} {4*cycles*period})
-xclk_drive clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
-xd_drive d_in 0 0 vdd vdd d sky130_fd_sc_hd__inv_2
-xrst_drive rst_in 0 0 vdd vdd rst sky130_fd_sc_hd__inv_2
+bd db 0 v = time < {(reset_cycles + hold_cycles)*period} ? v(d_hold_in) : v(d_setup_in)
+vrst rstb 0 pulse(0 {vdd} {reset_cycles*period+d_hold} {edge} {edge} {2*cycles*period} {4*cycles*period})
+Xinvrst rstb 0 0 vddb vddb rst sky130_fd_sc_hd__inv_2
 
-* CLOCKS
-xclocks vdd_clocks 0 clk d rst p1 p1b p1a p2 p2b p2a p2p p2pb p2n p2nb rsti rstib ankercharge_clocks
+* CORE
+* The switch lines are read on the core's own nets, so on the extraction they carry their wires.
+Xcore vdd 0 ibias vinp vinn vrefp vrefn vcmi vcmo clk d rst voutp voutn ankercharge_core
 
 * START STATE
 * The op is seeded with phase 1 on and reset asserted, because at ss_hot it otherwise
 * converges only after gmin stepping.
-.nodeset v(p1)={vdd} v(p1a)={vdd} v(p1b)=0 v(p2)=0 v(p2a)=0 v(p2b)={vdd} v(p2p)=0 v(p2pb)={vdd} v(p2n)=0 v(p2nb)={vdd} v(rsti)={vdd} v(rstib)=0
-
-* SWITCH NETWORK
-xnetwork vdd 0 vinp vinn vrefp vrefn vcmi vcmo sump sumn voutp voutn
-+ p1 p1b p1a p2a p2p p2pb p2n p2nb rsti rstib ankercharge_network
-
-* COMMON-MODE FEEDBACK
-* its switches load p1, p1b, p2, p2b and rsti; vcmfb is left to its own capacitors
-xcmfb vdd 0 voutp voutn vcmo vbcm vcmfb p1 p1b p2 p2b rsti ankercharge_cmfb
-* estimated wire loads of the blocks drawn in the integrator cell
-Xnetworkwires 0 xnetwork.leftp xnetwork.leftn xnetwork.rightp xnetwork.rightn sump sumn voutp voutn ankercharge_network_wires
-Xcmfbwires 0 vcmfb xcmfb.crbotp xcmfb.crbotn ankercharge_cmfb_wires
-
-* ANALOG BIAS
-vvinp vinp_source 0 0.9
-rvinp vinp_source vinp 100
-vvinn vinn_source 0 0.9
-rvinn vinn_source vinn 100
-vvrefp vrefp_source 0 1.2
-rvrefp vrefp_source vrefp 100
-vvrefn vrefn_source 0 0.6
-rvrefn vrefn_source vrefn 100
-vvcmi vcmi_source 0 0.5
-rvcmi vcmi_source vcmi 100
-vvcmo vcmo_source 0 0.8
-rvcmo vcmo_source vcmo 100
-vsum sum_source 0 0.5
-rsump sum_source sump 100
-rsumn sum_source sumn 100
-vout out_source 0 0.8
-vvbcm vbcm_source 0 0.65
-rvbcm vbcm_source vbcm 100
-rvoutp out_source voutp 100
-rvoutn out_source voutn 100
-cvoutp voutp 0 0.5p
-cvoutn voutn 0 0.5p
+.nodeset v(xcore.p1)={vdd} v(xcore.p1a)={vdd} v(xcore.p1b)=0 v(xcore.p2)=0 v(xcore.p2a)=0 v(xcore.p2b)={vdd}
++ v(xcore.p2p)=0 v(xcore.p2pb)={vdd} v(xcore.p2n)=0 v(xcore.p2nb)={vdd} v(xcore.rsti)={vdd} v(xcore.rstib)=0
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(d) v(p1) v(p1b) v(p1a) v(p2) v(p2b) v(p2a) v(p2p) v(p2pb) v(p2n) v(p2nb) v(rsti) v(rstib) i(vclocks)
+save v(vdd) v(clk) v(d) v(xcore.p1) v(xcore.p1b) v(xcore.p1a) v(xcore.p2) v(xcore.p2b) v(xcore.p2a)
++ v(xcore.p2p) v(xcore.p2pb) v(xcore.p2n) v(xcore.p2nb) v(xcore.rsti) v(xcore.rstib)
 
 * OPERATING POINT
 * The run starts in reset with clk high, so phase 1 must be on and phase 2 off.
@@ -93,7 +64,7 @@ op
 let supply = v(vdd)
 let low = 0.1*supply
 let high = 0.9*supply
-let start_ok = (v(p1) gt high) and (v(p1a) gt high) and (v(p1b) lt low) and (v(p2) lt low) and (v(p2a) lt low) and (v(p2b) gt high) and (v(p2p) lt low) and (v(p2n) lt low) and (v(p2pb) gt high) and (v(p2nb) gt high) and (v(rsti) gt high) and (v(rstib) lt low)
+let start_ok = (v(xcore.p1) gt high) and (v(xcore.p1a) gt high) and (v(xcore.p1b) lt low) and (v(xcore.p2) lt low) and (v(xcore.p2a) lt low) and (v(xcore.p2b) gt high) and (v(xcore.p2p) lt low) and (v(xcore.p2n) lt low) and (v(xcore.p2pb) gt high) and (v(xcore.p2nb) gt high) and (v(xcore.rsti) gt high) and (v(xcore.rstib) lt low)
 
 if start_ok
   * TRANSIENT
@@ -118,6 +89,9 @@ if start_ok
   let missing = 0
 
   * Falling lines are measured as the rise of their mirror image, so every edge below is a rise.
+  foreach line p1 p1a p1b p2 p2a p2b p2p p2pb p2n p2nb rsti rstib
+    let $line = v(xcore.$line)
+  end
   foreach line p1 p1a p1b p2 p2a p2b p2p p2pb p2n p2nb rsti
     let {$line}_dn = supply - $line
   end
@@ -152,7 +126,6 @@ if start_ok
     if cycle eq reset_cycles
       let first_fall = clk_fall
     end
-    let last_fall = clk_fall
 
     if cycle ge reset_cycles
       * SETUP OF D
@@ -304,7 +277,7 @@ if start_ok
   * falls in that cycle, a phase-2 line that leaves its off level by more than 10 % of vdd has
   * switched, and each such line counts as a bit error.
   let rsti_fall = -1
-  meas tran rsti_fall when v(rsti)=$&half fall=1 > /dev/null
+  meas tran rsti_fall when v(xcore.rsti)=$&half fall=1 > /dev/null
   if (rsti_fall le reset_cycles*period) or (rsti_fall ge first_fall)
     let missing = missing + 1
   else
@@ -332,14 +305,6 @@ if start_ok
     end
   end
 
-  * SUPPLY
-  * mean over the cycles after the release, with phase 2 running
-  let supply_current = -1
-  meas tran supply_current avg i(vclocks) from=$&first_fall to=$&last_fall > /dev/null
-  if (supply_current le 0) or (last_fall le first_fall)
-    let missing = missing + 1
-  end
-
   * FIGURES
   * A setup above the datasheet's 3 ns would test less than it promises, so it voids the run.
   let d_setup_ns = setup_most*1e9
@@ -353,13 +318,11 @@ if start_ok
       let nonoverlap_max_ns = nonoverlap_most*1e9
       let advance_ns = advance_least*1e9
       let edge_ns = edge_most*1e9
-      let supply_ua = supply_current*1e6
       echo "nonoverlap_ns = $&nonoverlap_ns"
       echo "nonoverlap_max_ns = $&nonoverlap_max_ns"
       echo "advance_ns = $&advance_ns"
       echo "edge_ns = $&edge_ns"
       echo "bit_errors = $&bit_errors"
-      echo "supply_ua = $&supply_ua"
       echo "d_setup_ns = $&d_setup_ns"
     end
   end

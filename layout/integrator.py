@@ -311,8 +311,12 @@ def cmfb(d, xa, xb, y0):
 # the summing-node buses lie between two grounded buses
 SOUTH = ["voutp", "voutn", "vdd", "vss", "sump", "sumn", "vss"]
 SHARED_CLOCKS = ["p1", "p1b", "rsti"]
-# clock lines down to the CMFB, clear of the capacitor straps' pads
-CMFB_CLOCKS = {"p1": 99.5, "p2": 100.5, "rsti": 101.5, "p1b": 102.5, "p2b": 103.5, "rstib": 105.5}
+# Clock lines down to the CMFB, clear of the capacitor straps' pads. The two phase families are
+# kept apart by a grounded line, because p1b beside p2b pulled p2b down by 15 % of vdd at every
+# phase-1 edge in reset. rsti falls beside p2 and rstib rises beside p2b, which pushes each line
+# further off.
+CMFB_CLOCKS = {"p1b": 99.5, "p1": 100.5, "p2": 102.5, "rsti": 103.5, "rstib": 104.5, "p2b": 105.5}
+CMFB_SHIELD = 101.5
 EAST = 108.0
 
 
@@ -409,6 +413,8 @@ def integrator(d):
                 trunk(d, x, buses=[bus, (edge - 0.6, edge)])
                 label("met3", x, edge - 0.3, net)
                 pins.setdefault(net, []).append(("met3", x - 0.25, edge - 0.6, x + 0.25, edge + 0.1))
+    trunk(d, CMFB_SHIELD, taps=[cm["refresh"]["tap"], cm["refresh"]["top_tap"][0], cm["outputs_n"]["tap"],
+                                cm["outputs_n"]["top_tap"][0]], reach=[(top - 0.6, top - 0.3)])
     for net, x in CMFB_CLOCKS.items():
         buses = [row["top"][net] for row in rows if net in row["top"]]
         if net in clock_bus:
@@ -437,6 +443,21 @@ def integrator(d):
         pins[net] = [("met2", xa, row[net][0], xa + 1.0, row[net][1])]
     bus = cm["refresh"]["bottom"]["vbcm"]
     pins["vbcm"] = [("met2", EAST - 1.0, bus[0], EAST, bus[1])]
+    for net in ("vinp", "vinn", "vrefp", "vrefn"):
+        bus = tp["bottom"][net]
+        pins[net] = [("met2", 0.0, bus[0], 1.0, bus[1])]
+    for net in ("voutp", "voutn"):
+        pins[net] = [("met2", 0.0, south[net][0], 1.0, south[net][1])]
+    bus = cm["outputs_p"]["bottom"]["vcmo"]
+    pins["vcmo"] = [("met2", EAST - 1.0, bus[0], EAST, bus[1])]
+    bus = rp["bottom"]["vcmi"]
+    pins["vcmi"] = [("met2", rp["span"][0], bus[0], rp["span"][0] + 1.0, bus[1])]
+    # supplies: the OTA's outer taps at its west end, then the switch rows' top taps
+    pins["vdd"] = [("met1", xa, p1["tap"][0], xa + 1.0, p1["tap"][1])]
+    pins["vss"] = [("met1", xa, n2["tap"][0], xa + 1.0, n2["tap"][1])]
+    for row, net in ((tp, "vdd"), (tn, "vss"), (rp, "vss")):
+        for (low, high), (left, right) in zip(row["top_tap"], row["top_spans"]):
+            pins[net].append(("met1", left, low, right, high))
     return {"box": (0.0, ota_info["bottom"], EAST, edge), "pins": pins}
 
 

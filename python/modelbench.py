@@ -93,10 +93,21 @@ def ideal_steps(pattern, ratio=0.5):
 
 # DECKS
 
+def core_includes(netlist):
+    """The core's instances-only schematic, unless the netlist holds the drawn core itself."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {netlist}: {error.strerror or error}") from None
+    if re.search(r"^\s*\.subckt\s+ankercharge_core\s", text, re.IGNORECASE | re.MULTILINE):
+        return []
+    return [f".include {CORE}"]
+
+
 def deck(title, header, netlist, body, lines=()):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
     parts = [f"ankercharge model bench, {title}",
-             f".include {header}", f".include {netlist}", f".include {CORE}", f".include {kit}",
+             f".include {header}", f".include {netlist}", *core_includes(netlist), f".include {kit}",
              ".param supply_ramp = 0", f".include {FIXTURE}", *lines, f".include {BODIES / body}", ".end"]
     return "\n".join(parts) + "\n"
 

@@ -12,9 +12,9 @@ import pexmerge
 ROOT = Path(__file__).resolve().parent.parent
 TRANSFER = ROOT / "benches" / "transfer.sp"
 CORE = ROOT / "circuits" / "ankercharge_core.spice"
-MAGIC = ROOT / "build" / "extracted" / "ankercharge_integrator.spice"
+MAGIC = ROOT / "build" / "extracted" / "ankercharge_core.spice"
 
-CELL = "ankercharge_integrator"
+CELL = "ankercharge_core"
 CYCLES = 32
 STEP_VOLTS = 0.6
 RECORD = "transfer_record.dat"
@@ -37,7 +37,7 @@ def transfer_deck(header, cells, cycles=CYCLES, template=TRANSFER):
     if not lines:
         raise BenchError(f"{template} is empty")
 
-    # The cells come from the netlist, but ankercharge_core is an instance only.
+    # Every cell, the drawn core too, comes from the netlist.
     deck = [lines[0], f".include {header}", f".include {cells}"]
     core = sized = 0
     for line in lines[1:]:
@@ -49,7 +49,7 @@ def transfer_deck(header, cells, cycles=CYCLES, template=TRANSFER):
             path = ROOT / path
             if path == CORE:
                 core += 1
-            elif path.parent == CORE.parent:
+            if path.parent == CORE.parent:
                 continue
             line = f".include {path}"
         elif CYCLES_LINE.match(line):

@@ -136,7 +136,7 @@ class NetlistTest(unittest.TestCase):
         spliced = pexbench.with_cell(cells, "cells", cell_text(), "magic")
         self.assertTrue(spliced.startswith("* cells\n.subckt other a\nR1 a 0 1k\n.ends other\n"))
         self.assertTrue(spliced.endswith(
-            ".ends ankercharge_integrator\n.subckt last b\nC1 b 0 1f\n.ends last\n"))
+            ".ends ankercharge_core\n.subckt last b\nC1 b 0 1f\n.ends last\n"))
         self.assertIn("X4 b g a vss sky130_fd_pr__nfet_01v8 ad=1.1 pd=4.5 as=3 ps=12.6\n+ w=4 l=0.5\n",
                       spliced)
         self.assertNotIn("mult=", spliced)
@@ -146,19 +146,20 @@ class NetlistTest(unittest.TestCase):
         cells = pexmerge.merge_text(cell_text(), "case")[0]
         with self.assertRaisesRegex(pexbench.BenchError, "has the ports vdd vss a b g in magic"):
             pexbench.with_cell(cells, "cells", cell_text().replace(" g2\n", "\n", 1), "magic")
-        with self.assertRaisesRegex(pexbench.BenchError, "magic has no subcircuit ankercharge_integrator"):
+        with self.assertRaisesRegex(pexbench.BenchError, "magic has no subcircuit ankercharge_core"):
             pexbench.with_cell(cells, "cells", FINGERS.read_text(), "magic")
 
     def test_transfer_deck(self):
         deck = pexbench.transfer_deck("/run/header.spice", "/run/cells.spice")
         lines = deck.splitlines()
-        self.assertEqual(lines[:4], ["ankercharge transfer bench", ".include /run/header.spice",
-                                     ".include /run/cells.spice", f".include {pexbench.CORE}"])
+        self.assertEqual(lines[:3], ["ankercharge transfer bench", ".include /run/header.spice",
+                                     ".include /run/cells.spice"])
+        self.assertNotIn(f".include {pexbench.CORE}", lines)
         self.assertIn(".param cycles = 32", lines)
         self.assertIn(f".include {ROOT / 'benches' / 'core_fixture.inc'}", lines)
         self.assertIn(f".include {ROOT / 'tests' / 'cases' / 'transfer_stimulus.inc'}", lines)
         includes = [line for line in lines if line.startswith(".include")]
-        cells = [line for line in includes if "/circuits/" in line and "ankercharge_core" not in line]
+        cells = [line for line in includes if "/circuits/" in line]
         self.assertEqual(cells, [])
         self.assertFalse([line for line in includes if "$" in line])
         self.assertIn("set num_threads=1", lines)
