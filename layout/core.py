@@ -23,7 +23,7 @@ EAST_TRACK = 1.4        # vbcm up the east side, past the MIM spacing to the las
 WIDTH = 0.5
 CLOCK_LINES = ("p1", "p1b", "p1a", "p2", "p2b", "p2a", "p2p", "p2pb", "p2n", "p2nb", "rsti", "rstib")
 BIAS_LINES = ("vbn", "vbnc", "vbpc", "vbp")
-SUPPLY_X = {"vdd": 18.1, "vss": 33.0}   # clock rails to the switch rows' top taps, clear of the drivers' met3
+SUPPLY_X = {"vdd": 7.3, "vss": 33.0}   # clock rails to the switch rows' top taps, clear of the drivers' met3
 
 
 def place(core, block, x, y):
