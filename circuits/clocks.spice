@@ -36,16 +36,18 @@ Xnand2_d phase2_n p1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 Xnand2_f phase2_n rst_store vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PHASE 1 CHAIN
-* L = 1.5 um pair sets the non-overlap, 1 um pfet against 0.42 um nfet evens rise and fall
-Xdelay1a_n phase1_delay1 phase1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdelay1a_p phase1_delay1 phase1_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdelay1b_n phase1_early_n phase1_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdelay1b_p phase1_early_n phase1_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* L = 1 um pair sets the advance of p1a
-Xdelay1c_n phase1_delay2 phase1_early_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdelay1c_p phase1_delay2 phase1_early_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdelay1d_n phase1_late_n phase1_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdelay1d_p phase1_late_n phase1_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* L = 1 um pair sets the non-overlap, 1 um pfet against 0.42 um nfet evens rise and fall.
+* The pair had L = 1.5 um until the cell was drawn, and its wire then nearly doubled its delay.
+Xdelay1a_n phase1_delay1 phase1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdelay1a_p phase1_delay1 phase1_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdelay1b_n phase1_early_n phase1_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdelay1b_p phase1_early_n phase1_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* L = 0.5 um pair sets the advance of p1a, shortened from 1 um for the drawn wire
+Xdelay1c_n phase1_delay2 phase1_early_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdelay1c_p phase1_delay2 phase1_early_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* twice as wide, for the p1 and late1 gates and the drawn wire on phase1_late_n
+Xdelay1d_n phase1_late_n phase1_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdelay1d_p phase1_late_n phase1_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pre-driver for the 7 um p1b driver
 Xlate1_n phase1_late phase1_late_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xlate1_p phase1_late phase1_late_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -63,14 +65,15 @@ Xp1b_p p1b phase1_late vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.4
 
 * PHASE 2 CHAIN
 * same delay pairs as phase 1
-Xdelay2a_n phase2_delay1 phase2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdelay2a_p phase2_delay1 phase2_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdelay2b_n phase2_early_n phase2_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdelay2b_p phase2_early_n phase2_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdelay2c_n phase2_delay2 phase2_early_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdelay2c_p phase2_delay2 phase2_early_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdelay2d_n phase2_late_n phase2_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdelay2d_p phase2_late_n phase2_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdelay2a_n phase2_delay1 phase2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdelay2a_p phase2_delay1 phase2_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdelay2b_n phase2_early_n phase2_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdelay2b_p phase2_early_n phase2_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdelay2c_n phase2_delay2 phase2_early_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdelay2c_p phase2_delay2 phase2_early_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* twice as wide, because phase2_late_n runs about 75 um to the reference NORs
+Xdelay2d_n phase2_late_n phase2_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdelay2d_p phase2_late_n phase2_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pre-driver for the p2b, p2pb and p2nb drivers, about 20 um of gate
 Xlate2_n phase2_late phase2_late_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xlate2_p phase2_late phase2_late_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -79,9 +82,9 @@ Xlate2_p phase2_late phase2_late_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad
 * p2a, two 4 um nfet gates and wire
 Xp2a_n p2a phase2_early_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xp2a_p p2a phase2_early_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* p2 and p2b, common-mode switches and wire
-Xp2_n p2 phase2_late_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xp2_p p2 phase2_late_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* p2 and p2b, common-mode switches and wire, p2 doubled for its 61 fF of drawn wire
+Xp2_n p2 phase2_late_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xp2_p p2 phase2_late_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xp2b_n p2b phase2_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xp2b_p p2b phase2_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -97,12 +100,14 @@ Xp2n_c p2n phase2_late_n p2n_s1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 a
 Xp2n_d p2n_s1 d_latched vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * p2pb and p2nb, NAND for about 120 fF of reference pfets and wire
 * The 1 um devices on the d side only hold an idle line, since the latch changes in phase 1 alone.
-Xp2pb_a p2pb phase2_late p2pb_s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xp2pb_b p2pb_s1 d_latched vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The d-side nfet is placed next to the output, so that an idle line, whose d-side nfet is off,
+* shares no charge with the stack when phase2_late rises.
+Xp2pb_a p2pb d_latched p2pb_s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xp2pb_b p2pb_s1 phase2_late vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xp2pb_c p2pb phase2_late vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xp2pb_d p2pb d_latched vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xp2nb_a p2nb phase2_late p2nb_s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xp2nb_b p2nb_s1 d_latched_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xp2nb_a p2nb d_latched_n p2nb_s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xp2nb_b p2nb_s1 phase2_late vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xp2nb_c p2nb phase2_late vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xp2nb_d p2nb d_latched_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -132,9 +137,12 @@ Xd_bar_n d_latched_n d_latched vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.2
 Xd_bar_p d_latched_n d_latched vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RESET LATCH
-* same as the d latch
-Xrst_in_n rst_n rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xrst_in_p rst_n rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* as the d latch, with the input inverter three times as wide
+* At reset release the input inverter charges rst_store through the pass gate, and rst_store
+* carries the rsti gate and about 20 fF of wire. At the d latch's size the rsti edge was 1.02 ns
+* at ss_cold.
+Xrst_in_n rst_n rst vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xrst_in_p rst_n rst vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xrst_pass_n rst_n phase1_on rst_store vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrst_pass_p rst_n phase1_n rst_store vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrst_hold_a rst_store phase1_n rst_hold_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -144,9 +152,9 @@ Xrst_hold_d rst_hold_s2 rst_latched vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.1
 * drives the feedback and the rstib driver
 Xrst_out_n rst_latched rst_store vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrst_out_p rst_latched rst_store vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* rsti, about 40 fF of reset nfets and wire
-Xrsti_n rsti rst_store vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrsti_p rsti rst_store vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* rsti, reset nfets and 84 fF of drawn wire
+Xrsti_n rsti rst_store vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrsti_p rsti rst_store vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * rstib, about 60 fF of output-reset pfets and wire
 Xrstib_n rstib rst_latched vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrstib_p rstib rst_latched vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -574,3 +574,69 @@ A missed bit voided the clocks run instead of counting
    reference lines of a failed cycle out of the edge measures, so the miss counts in
    bit_errors. Every other failed measure still voids the run. In the same sweep a setup of
    0.985 ns passed, so the datasheet's 3 ns leaves about 2 ns of margin at ss_cold.
+
+Whole core drawn
+----------------
+
+The figures in this section are from ``signoff sim`` runs made while the bias and the clocks
+were drawn and joined to the integrator, on the extracted blocks (capacitance only) unless a
+note names the rc netlist of the core. They are not from the final sign-off run.
+
+p1b pulled the idle p2b line down in reset
+   The clocks bench, moved onto the core with the integrator's merged extraction, counted a
+   bit error at tt where the schematic run counted none: in reset p2b dipped from 1.8 V to
+   1.53 V at every φ1 edge. Down the integrator's east side the lines to the CMFB ran at a
+   1 um pitch in the order p1, p2, rsti, p1b, p2b, rstib, so p1b switched beside the p2b line
+   for about 250 um, against a 2 um pull-up. The lines now run p1b, p1, a grounded line, p2,
+   rsti, rstib, p2b. Only rsti's fall and rstib's rise meet a φ2 line, and each pushes that
+   line further off. The dip is gone (p2b stays above 1.77 V).
+
+vbcm ran inside the MIM spacing of the last CMFB capacitor
+   The first route of vbcm up the integrator's east side sat 1.1 um from the edge of the last
+   refresh capacitor's bottom plate, where KLayout asks 1.2 um between a MIM bottom plate and
+   other met3 and Magic 1.34 um from the capacitor. It now runs 1.4 um outside the
+   integrator's outline.
+
+The channel merged p2b and rstib
+   p2, p2b and rstib enter the integrator at other x than their drivers leave the clocks
+   block, so each crosses the channel on a met2 track. The first ordering put the line that
+   leaves where another lands on the lower track, so the two met3 columns at x = 105.5
+   overlapped and LVS found p2b and rstib as one net. The rule is now the other way round.
+
+A supply column shorted phase2_late_n to vdd
+   The vdd column from the switch rows' top tap to the clocks block's rail crossed a met3
+   trunk of the drawn clocks block. It now drops at x = 7.3 um, between two of its driver
+   columns, and LVS matches 173 devices of the core.
+
+The vbp finger of the bias row read up to 5.7 % high
+   The bias bench first compared the OTA source finger on vbp with 12.5/20 of the 10 uA input
+   and read 3.9 %, 1.8 % and 5.7 % at tt, ss_cold and ff_hot on the extraction (7.5 %, 5.1 % and
+   9.3 % on the schematic). The PMOS reference's pull-down mirrors vbn without a cascode and
+   sits at vbp (0.45 to 0.96 V) where the reference sits at about 0.2 V, so the PMOS branch
+   carries 3 to 7 % more than 10 uA by design, and every block on vbp was sized with that
+   current. The row is meant to catch a miswired line or a cascode out of saturation, so
+   the finger is now compared with a bench copy of that pull-down at the same drain voltage.
+   On the schematic the row reads 1.80, 1.68 and 1.79 % with every part under 2 %, and with
+   vbp and vbpc swapped in a scratch copy it read 287 to 428 %.
+
+The first drawn clocks block ran twice as slow as its schematic
+   The first cut ran every bus of a group of gates along the whole group, with met3 trunks at
+   the least pitch and met4 lines side by side, so the weak nodes of the delay chains
+   carried 10 to 42 fF. The non-overlap doubled, the slowest edge reached 1.8 ns and the
+   bench counted four bit errors. Each net now has its own bus from its own strips and gates
+   to its trunk, the trunks sit 1.2 um apart (1.6 um beside the weak nodes), and the long
+   met4 lines sit at chosen heights.
+
+An idle reference line dipped through its NAND stack
+   With the p2nb and p2pb lines drawn side by side, the idle one dipped below 90 % of vdd when
+   the active one fell (6 fF of coupling), and the clocks_alone bench counted four bit errors
+   at ss_cold. Their met4 lines now run 16 um apart, which left a dip of 7.6 %.
+
+The clock-end bench read Magic's rc netlist too slowly
+   The rc netlist of the core holds about 30,000 resistors, most of them in the vdd and vss
+   meshes, so the matrix factors nearly dense. With the 20 ps maximum step of the clocks bench
+   a run would take hours, and the default trtol read an edge of 0.314 ns as 0.71 ns. The
+   bench uses trtol = 1 with a 10 ns maximum step and a cycle in reset and one after it. At tt
+   it took 612 s with one reset and two measured cycles, and the gate ends and the drivers
+   differed by at most 3 ps in every margin. The deck first lacked the kit's inverter cells,
+   which a command bench must include itself.

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""ankercharge_bias: the cascode bias and the CMFB reference in one column beside the OTA."""
 import argparse
 import os
 

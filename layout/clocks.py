@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""ankercharge_clocks: the phase generator, its delay chains, the d and rst latches and the line drivers."""
 import argparse
 import os
 
@@ -39,9 +38,9 @@ INPUTS = {"clk": "phase1_gate", "d": "d_latch", "rst": "reset_latch"}
 # nearly one width, so a device wider than its row is drawn as parallel fingers.
 SLICES = [
     ("reference_b", 0.6, [
-        ("p2nb", 0.15, [(2.0, ["vss", "d_latched_n", "p2nb_s1", "phase2_late", "p2nb", "phase2_late", "p2nb_s1", "d_latched_n", "vss"])],
+        ("p2nb", 0.15, [(2.0, ["vss", "phase2_late", "p2nb_s1", "d_latched_n", "p2nb", "d_latched_n", "p2nb_s1", "phase2_late", "vss"])],
                        [(2.5, ["vdd", "phase2_late", "p2nb", "phase2_late", "vdd"]), (1.0, ["vdd", "d_latched_n", "p2nb"])]),
-        ("p2pb", 0.15, [(2.0, ["vss", "d_latched", "p2pb_s1", "phase2_late", "p2pb", "phase2_late", "p2pb_s1", "d_latched", "vss"])],
+        ("p2pb", 0.15, [(2.0, ["vss", "phase2_late", "p2pb_s1", "d_latched", "p2pb", "d_latched", "p2pb_s1", "phase2_late", "vss"])],
                        [(1.0, ["p2pb", "d_latched", "vdd"]), (2.5, ["vdd", "phase2_late", "p2pb", "phase2_late", "vdd"])]),
     ]),
     ("d_latch", None, [
@@ -68,14 +67,15 @@ SLICES = [
                         [(0.84, ["vdd", "clk", "phase1_n", "p2b", "vdd", "p2pb", "phase1_n", "p2nb", "vdd"])]),
     ]),
     ("phase1_early", None, [
-        ("delay1a", 1.5, [(0.42, ["phase1_delay1", "phase1_n", "vss"])], [(1.0, ["phase1_delay1", "phase1_n", "vdd"])]),
-        ("delay1b", 1.5, [(0.42, ["vss", "phase1_delay1", "phase1_early_n"])], [(1.0, ["vdd", "phase1_delay1", "phase1_early_n"])]),
+        ("delay1a", 1.0, [(0.42, ["phase1_delay1", "phase1_n", "vss"])], [(1.0, ["phase1_delay1", "phase1_n", "vdd"])]),
+        ("delay1b", 1.0, [(0.42, ["vss", "phase1_delay1", "phase1_early_n"])], [(1.0, ["vdd", "phase1_delay1", "phase1_early_n"])]),
     ]),
     ("phase1_late", 39.75, [
         ("p1", 0.15, [(0.5, ["p1", "phase1_late_n", "vss", "phase1_late_n", "p1", "phase1_late_n", "vss", "phase1_late_n", "p1"])],
                      [(1.0, ["p1", "phase1_late_n", "vdd", "phase1_late_n", "p1", "phase1_late_n", "vdd", "phase1_late_n", "p1"])]),
-        ("delay1c", 1.0, [(0.42, ["phase1_delay2", "phase1_early_n", "vss"])], [(1.0, ["phase1_delay2", "phase1_early_n", "vdd"])]),
-        ("delay1d", 1.0, [(0.42, ["vss", "phase1_delay2", "phase1_late_n"])], [(1.0, ["vdd", "phase1_delay2", "phase1_late_n"])]),
+        ("delay1c", 0.5, [(0.42, ["phase1_delay2", "phase1_early_n", "vss"])], [(1.0, ["phase1_delay2", "phase1_early_n", "vdd"])]),
+        ("delay1d", 0.5, [(0.42, ["vss", "phase1_delay2", "phase1_late_n", "phase1_delay2", "vss"])],
+                        [(1.0, ["vdd", "phase1_delay2", "phase1_late_n", "phase1_delay2", "vdd"])]),
         ("p1b", 0.15, [(0.5, ["vss", "phase1_late", "p1b", "phase1_late", "vss", "phase1_late", "p1b", "phase1_late", "vss"])],
                       [(1.0, ["vdd", "phase1_late", "p1b", "phase1_late", "vdd", "phase1_late", "p1b", "phase1_late", "vdd",
                               "phase1_late", "p1b"])]),
@@ -87,14 +87,16 @@ SLICES = [
         ("p2a", 0.15, [(1.0, ["vss", "phase2_early_n", "p2a"])], [(2.0, ["vdd", "phase2_early_n", "p2a"])]),
     ]),
     ("phase2_early", None, [
-        ("delay2a", 1.5, [(0.42, ["phase2_delay1", "phase2_n", "vss"])], [(1.0, ["phase2_delay1", "phase2_n", "vdd"])]),
-        ("delay2b", 1.5, [(0.42, ["vss", "phase2_delay1", "phase2_early_n"])], [(1.0, ["vdd", "phase2_delay1", "phase2_early_n"])]),
-        ("rsti", 0.15, [(0.5, ["vss", "rst_store", "rsti", "rst_store", "vss"])], [(1.0, ["vdd", "rst_store", "rsti", "rst_store", "vdd"])]),
+        ("delay2a", 1.0, [(0.42, ["phase2_delay1", "phase2_n", "vss"])], [(1.0, ["phase2_delay1", "phase2_n", "vdd"])]),
+        ("delay2b", 1.0, [(0.42, ["vss", "phase2_delay1", "phase2_early_n"])], [(1.0, ["vdd", "phase2_delay1", "phase2_early_n"])]),
+        ("rsti", 0.15, [(0.5, ["vss", "rst_store", "rsti", "rst_store", "vss", "rst_store", "rsti", "rst_store", "vss"])],
+                      [(1.0, ["vdd", "rst_store", "rsti", "rst_store", "vdd", "rst_store", "rsti", "rst_store", "vdd"])]),
         ("rst_out", 0.15, [(0.42, ["vss", "rst_store", "rst_latched"])], [(0.84, ["vdd", "rst_store", "rst_latched"])]),
     ]),
     ("phase2_late", None, [
-        ("delay2c", 1.0, [(0.42, ["phase2_delay2", "phase2_early_n", "vss"])], [(1.0, ["phase2_delay2", "phase2_early_n", "vdd"])]),
-        ("delay2d", 1.0, [(0.42, ["vss", "phase2_delay2", "phase2_late_n"])], [(1.0, ["vdd", "phase2_delay2", "phase2_late_n"])]),
+        ("delay2c", 0.5, [(0.42, ["phase2_delay2", "phase2_early_n", "vss"])], [(1.0, ["phase2_delay2", "phase2_early_n", "vdd"])]),
+        ("delay2d", 0.5, [(0.42, ["vss", "phase2_delay2", "phase2_late_n", "phase2_delay2", "vss"])],
+                        [(1.0, ["vdd", "phase2_delay2", "phase2_late_n", "phase2_delay2", "vdd"])]),
     ]),
     ("phase2_gate", None, [
         ("clk_n", 0.15, [(0.42, ["clk_n", "clk", "vss"])], [(0.84, ["clk_n", "clk", "vdd"])]),
@@ -102,15 +104,17 @@ SLICES = [
                         [(0.84, ["vdd", "clk_n", "phase2_n", "p1b", "vdd"]), (0.42, ["vdd", "rst_store", "phase2_n"])]),
     ]),
     ("reset_latch", None, [
-        ("rst_in", 1.0, [(0.42, ["vss", "rst", "rst_n"])], [(0.5, ["vdd", "rst", "rst_n", "rst", "vdd"])]),
+        ("rst_in", 1.0, [(0.42, ["vss", "rst", "rst_n", "rst", "vss", "rst", "rst_n"])],
+                         [(0.5, ["vdd", "rst", "rst_n", "rst", "vdd", "rst", "rst_n", "rst", "vdd", "rst", "rst_n", "rst", "vdd"])]),
         ("rst_pass", 0.15, [(0.42, ["rst_n", "phase1_on", "rst_store"])], [(0.42, ["rst_n", "phase1_n", "rst_store"])]),
         ("rst_hold", 0.15, [(0.42, ["rst_store", "phase1_n", "rst_hold_s1", "rst_latched", "vss"])],
                            [(0.42, ["rst_store", "phase1_on", "rst_hold_s2", "rst_latched", "vdd"])]),
     ]),
-    ("phase2_drivers", 98.0, [
+    ("phase2_drivers", 95.0, [
         ("late2", 0.15, [(1.5, ["vss", "phase2_late_n", "phase2_late"])],
                         [(1.5, ["phase2_late", "phase2_late_n", "vdd", "phase2_late_n", "phase2_late"])]),
-        ("p2", 0.15, [(1.0, ["vss", "phase2_late_n", "p2"])], [(1.0, ["vdd", "phase2_late_n", "p2", "phase2_late_n", "vdd"])]),
+        ("p2", 0.15, [(1.0, ["vss", "phase2_late_n", "p2", "phase2_late_n", "vss"])],
+                    [(1.0, ["vdd", "phase2_late_n", "p2", "phase2_late_n", "vdd", "phase2_late_n", "p2", "phase2_late_n", "vdd"])]),
         ("p2b", 0.15, [(1.0, ["vss", "phase2_late", "p2b"])], [(1.0, ["vdd", "phase2_late", "p2b", "phase2_late", "vdd"])]),
         ("rstib", 0.15, [(1.0, ["vss", "rst_latched", "rstib"])], [(1.0, ["vdd", "rst_latched", "rstib", "rst_latched", "vdd"])]),
     ]),

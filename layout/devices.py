@@ -1,5 +1,3 @@
-"""Drawing primitives of the ankercharge layout scripts on the kit's layers: the drawing of one
-cell, a row of MOSFET fingers, a tap strip, a MIM unit, a via stack and a met3 trunk."""
 import os
 
 import klayout.db as db

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""ankercharge_integrator: the OTA, its CMFB and the switch and capacitor network in one cell."""
 import argparse
 import os
 

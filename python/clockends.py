@@ -11,6 +11,7 @@ import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "core_fixture.inc"
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CORE_SCHEMATIC = ROOT / "circuits" / "ankercharge_core.spice"
 
 CELL = "ankercharge_core"
@@ -193,6 +194,7 @@ def deck_text(header, cells, nodes, starts, cycles=CYCLES, reset_cycles=RESET_CY
         "ankercharge clock lines at their gate ends",
         f".include {header}",
         f".include {cells}",
+        f".include {Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / KIT_CELLS}",
         ".param supply_ramp = 0",
         f".include {FIXTURE}",
         "",
@@ -392,6 +394,28 @@ def margins(waves, nodes, cycles=CYCLES, reset_cycles=RESET_CYCLES):
     return found
 
 
+def wire_delays(waves, lines, start):
+    """Per line, the longest time from its driver's 50 % crossing to a gate end's, over every
+    edge of the line after start."""
+    delays = {}
+    for line in lines:
+        driver = f"{line.name}:{line.drivers[0]}"
+        worst = 0.0
+        for rising in (True, False):
+            after = start
+            while True:
+                try:
+                    at = waves.crossing(driver, rising, after)
+                except ClockEndsError:
+                    break
+                for node in line.ends:
+                    reached = waves.crossing(f"{line.name}:{node}", rising, at - WINDOW / 10)
+                    worst = max(worst, reached - at)
+                after = at + 1e-9
+        delays[line.name] = worst
+    return delays
+
+
 # COMMAND
 
 def bench(header, cells, directory, cycles=CYCLES, reset_cycles=RESET_CYCLES):
@@ -418,14 +442,15 @@ def bench(header, cells, directory, cycles=CYCLES, reset_cycles=RESET_CYCLES):
     waves = Waves(time, supply, named)
     at_ends = margins(waves, {line.name: line.ends for line in lines}, cycles, reset_cycles)
     at_drivers = margins(waves, {line.name: line.drivers for line in lines}, cycles, reset_cycles)
-    return lines, at_ends, at_drivers, seconds
+    delays = wire_delays(waves, lines, reset_cycles * PERIOD - PERIOD / 2)
+    return lines, at_ends, at_drivers, delays, seconds
 
 
 def count(number, noun):
     return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
 
 
-def report(lines, at_ends, at_drivers, seconds):
+def report(lines, at_ends, at_drivers, delays, seconds):
     forms = {line.form for line in lines}
     ends = sum(len(line.ends) for line in lines)
     out = []
@@ -451,6 +476,8 @@ def report(lines, at_ends, at_drivers, seconds):
         out.append(f"{prefix}nonoverlap_max_ns = {found.nonoverlap_max * 1e9:.6g}")
         out.append(f"{prefix}advance_ns = {found.advance * 1e9:.6g}")
         out.append(f"{prefix}edge_ns = {found.edge * 1e9:.6g}")
+    for line in lines:
+        out.append(f"wire_delay_ps_{line.name} = {delays[line.name] * 1e12:.4g}")
     out.append(f"cpu_s = {seconds:.4g}")
     return "\n".join(out)
 

@@ -72,13 +72,15 @@ class GateEndTest(unittest.TestCase):
 
     def test_report_names_the_form(self):
         margins = clockends.Margins(1e-9, 2e-9, 0.6e-9, 0.3e-9)
-        text = clockends.report(clockends.read_lines(SCHEMATIC), margins, margins, 12.5)
+        delays = {line: 4e-12 for line in clockends.LINES}
+        text = clockends.report(clockends.read_lines(SCHEMATIC), margins, margins, delays, 12.5)
         self.assertIn("c netlist", text)
         self.assertIn("ends_read = 12", text)
-        text = clockends.report(clockends.read_lines(RC), margins, margins, 12.5)
+        text = clockends.report(clockends.read_lines(RC), margins, margins, delays, 12.5)
         self.assertIn("rc pieces", text)
         self.assertIn("ends_read = 13", text)
         self.assertIn("driver_nonoverlap_ns = 1", text)
+        self.assertIn("wire_delay_ps_p1a = 4", text)
 
 
 # ERRORS

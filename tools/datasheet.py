@@ -39,8 +39,7 @@ MORE_ROWS = [
     ("mismatch", "Charge error, mismatch samples", "% FS", "{:.4f}", "extracted"),
     ("mismatch_offset", "Output offset per transfer, mismatch samples", "mV", "{:.2f}", "extracted"),
     ("function_typ", "Gain error against Cs/Ci, typical", "%", "{:.3f}", "extracted"),
-    ("clock_nonoverlap_max", "Clock non-overlap, largest", "ns", "{:.2f}", "schematic"),
-    ("clock_supply", "Clock block supply current", "uA", "{:.1f}", "schematic"),
+    ("clock_nonoverlap_max", "Clock non-overlap, largest", "ns", "{:.2f}", "extracted"),
     ("noise_known_answer", "Noise bench against kT/C", "%", "{:.2f}", "schematic"),
     ("pex_merge", "Merged extraction against Magic's, output increments", "% of step", "{:.5f}",
      "extracted, both forms"),
@@ -518,8 +517,8 @@ def render(label, specs, corners, values, supply, pictures, origin=None, documen
         heading("Block diagram", "-"),
         "ankercharge contains the integrator core, ankercharge_core, and the controller, "
         "ankercharge_ctrl, both on vdd and vss. The core holds the bias, the integrator "
-        "(ankercharge_integrator, drawn as one cell) and the clocks block, which makes the switch "
-        "phases from clk and latches d and rst during phase 1.",
+        "(ankercharge_integrator) and the clocks block, which makes the switch phases from clk and "
+        "latches d and rst during phase 1, and is drawn as one cell.",
         "::\n\n" + "\n".join("   " + line for line in BLOCK_DIAGRAM.splitlines()),
 
         heading("Pins", "-"),
@@ -562,9 +561,9 @@ def render(label, specs, corners, values, supply, pictures, origin=None, documen
         "the tt figure. A row judged at one place shows that figure alone. The View column says "
         "where each figure comes from:",
         "\n".join([
-            "- extracted: a bench that instantiates the integrator core, which runs its extracted "
-            "netlist (capacitance only, parallel fingers merged), with the bias and clocks blocks on "
-            "their schematics",
+            "- extracted: a bench that instantiates the core, which runs the whole core's extracted "
+            "netlist (bias, integrator, clocks and the wires between them, capacitance only, "
+            "parallel fingers merged), or the loop bench on the extracted integrator cell",
             "- schematic: a bench of a single block on its schematic, with estimated wire loads",
             "- model against extracted: the real-number model, with the parameters of that corner, "
             "against the replayed transient of the extracted core",
@@ -624,12 +623,15 @@ def render(label, specs, corners, values, supply, pictures, origin=None, documen
                      f"Blackman-Harris window, peak of each group of bins. Model, {label}.", document),
 
         heading("Layout", "-"),
-        "The integrator core, ankercharge_integrator, holds the OTA, the CMFB and the switch and "
-        "capacitor network in one cell of 110 um by 257 um. The twelve 0.5 pF units sit in one "
-        "common-centroid array with a ring of dummies, and the summing-node lines run shielded "
-        "from the array to the input pair.",
-        figure_block(LAYOUT, "layout of ankercharge_integrator",
-                     "ankercharge_integrator, layout view, rendered from the drawn cell by the layout "
+        "ankercharge_core is drawn as one cell of 139.2 um by 291.7 um (0.041 mm2): the "
+        "integrator (OTA, CMFB and the switch and capacitor network, 110 um by 257 um) in the "
+        "middle, the clocks block along its top edge over the switch rows, and the bias block "
+        "beside the OTA. The twelve 0.5 pF units sit in one common-centroid array with a ring of "
+        "dummies, the summing-node lines run shielded from the array to the input pair, and no "
+        "clock line runs beside a summing node, vcmfb, a left plate or a bias line without a "
+        "grounded line between them.",
+        figure_block(LAYOUT, "layout of ankercharge_core",
+                     "ankercharge_core, layout view, rendered from the drawn cell by the layout "
                      "script (make picture) in the PDK's layer colours. The picture is not made from "
                      "a sign-off run.", document),
     ]

@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 import records
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-# The benches that instantiate the integrator cell run its extracted netlist, the rest run the
-# blocks' schematics.
+# The benches that instantiate the core run the whole core's extracted netlist, the loop bench the
+# extracted integrator cell, and the rest the blocks' schematics.
 ROWS = [
     ("charge_error", "Charge error after fit", "% FS", "{:.4f}", "extracted"),
     ("function", "Gain error against Cs/Ci", "%", "{:.3f}", "extracted"),
@@ -28,10 +28,10 @@ ROWS = [
     ("input_gate_ron", "Input gate Ron, 0.6 to 1.2 V", "kohm", "{:.2f}", "schematic"),
     ("reference_gate_ron", "Reference gate Ron", "kohm", "{:.2f}", "schematic"),
     ("output_reset_ron", "Output reset gate Ron", "kohm", "{:.2f}", "schematic"),
-    ("clock_nonoverlap", "Clock non-overlap", "ns", "{:.2f}", "schematic"),
-    ("clock_advance", "Clock advance", "ns", "{:.2f}", "schematic"),
-    ("clock_edges", "Slowest gate edge", "ns", "{:.2f}", "schematic"),
-    ("clock_bit", "Bit errors on the reference lines", "", "{:.0f}", "schematic"),
+    ("clock_nonoverlap", "Clock non-overlap", "ns", "{:.2f}", "extracted"),
+    ("clock_advance", "Clock advance", "ns", "{:.2f}", "extracted"),
+    ("clock_edges", "Slowest gate edge", "ns", "{:.2f}", "extracted"),
+    ("clock_bit", "Bit errors on the reference lines", "", "{:.0f}", "extracted"),
     ("model_agreement", "Model step error, replayed tone", "% FS", "{:.4f}", "model against extracted"),
     ("model_swing", "Largest output, replayed tone", "V", "{:.3f}", "extracted"),
     ("sfdr", "SFDR of the modulator (stretch)", "dB", "{:.1f}", "model"),
