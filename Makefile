@@ -10,7 +10,7 @@ PYTHON := python3
 GDS := build/gds
 EXTRACTED := build/extracted
 
-.PHONY: typ test corners mc crossings timing stimulus signoff gds pex layout picture model ctrl datasheet
+.PHONY: typ test corners mc crossings timing stimulus signoff gds pex layout picture line-rc model ctrl datasheet
 
 # the whole integrator at 1.8 V, 27 C, 5 MHz, 100 cycles, with its core drawn and extracted
 typ: pex
@@ -34,6 +34,11 @@ pex: gds
 # draws and extracts every block and the core, and re-simulates the transfer at tt on the core's extraction
 layout: pex
 	$(SIM) transfer --corner tt --samples 0
+
+# Wire resistance and capacitance of each clock line in the core's rc netlist, as the tt run of
+# the core's clock_ends bench in the last `signoff run signoff/ankercharge_core.toml` read it
+line-rc:
+	$(PYTHON) tools/line_rc.py build/signoff/ankercharge_core/spec/clock_ends/tt/cells.spice
 
 # doc/layout.png, the whole core rendered by its layout script with the PDK's layer colours
 picture:

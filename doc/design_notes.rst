@@ -632,6 +632,31 @@ An idle reference line dipped through its NAND stack
    the active one fell (6 fF of coupling), and the clocks_alone bench counted four bit errors
    at ss_cold. Their met4 lines now run 16 um apart, which left a dip of 7.6 %.
 
+The drawn wire slowed the clock chain past its margins
+   Inside the core, the clocks bench on the merged extraction read a non-overlap of 3.90 ns,
+   an advance of 3.01 ns and a slowest edge of 1.05 ns at tt, and 5.77 ns (largest 5.87 ns),
+   4.40 ns and 1.47 ns at ss_cold, against the schematic's 2.2, 1.4 and 0.58 ns at tt. The
+   delay chain's weak nodes carried 6 to 32 fF of wire in the drawn block (phase1_n 32 fF,
+   phase2_late_n 24 fF), and the lines 50 to 85 fF of wire in the core (p1 84 fF, rsti 84 fF,
+   p2 61 fF), where the schematic had estimated 20 to 25 fF. So the largest non-overlap broke
+   its 5 ns and the edges their 1 ns at the slow corners. The non-overlap pair went from
+   L = 1.5 to 1 um and the advance pair from L = 1 to 0.5 um, the last stage of each chain
+   doubled in width (phase2_late_n runs about 75 um to the reference NORs), the p2 and rsti
+   drivers went from 1/2 to 2/4 um, and the rst input inverter grew to 1.26/3 um at L = 1 um,
+   because at reset release it charges rst_store, which now carries the larger rsti driver.
+   The clocks bench on the core then read 2.39, 1.32 and 0.53 ns at tt, 3.56 (largest 3.62),
+   1.91 and 0.73 ns at ss_cold, 3.58 (3.69), 1.96 and 0.78 ns at ss_hot, and 1.88, 1.00 and
+   0.46 ns at ff_hot, with no bit errors.
+
+An idle reference line shared charge with its NAND stack
+   In the same runs the idle one of p2pb and p2nb dipped to 1.615 V at tt, 10.3 % under vdd,
+   when phase2_late rose. The stack had the phase2_late nfet next to the output, so the idle
+   line shared its charge with the stack's inner node, which the last active cycle had left
+   at ground. The d-side nfet is now next to the output, as the φ2 NAND already has its
+   reset nfet, and an idle line sees an open device there. The dip that remains is about 8 %
+   of vdd at tt and ss_hot (coupling from the active line and the pfet's gate overlap), under
+   the bench's 10 %, so its margin is thin.
+
 The clock-end bench read Magic's rc netlist too slowly
    The rc netlist of the core holds about 30,000 resistors, most of them in the vdd and vss
    meshes, so the matrix factors nearly dense. With the 20 ps maximum step of the clocks bench

@@ -20,6 +20,9 @@ STEP_VOLTS = 0.6
 RECORD = "transfer_record.dat"
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 CYCLES_LINE = re.compile(r"^\s*\.param\s+cycles\s*=\s*\S+\s*$", re.IGNORECASE)
+# The extracted core is flat, so a probe of an inner net takes Magic's name (x1/n is x1_n), as
+# signoff gives it to the decks that it runs itself.
+INNER = re.compile(r"(\bxcore\.xintegrator)\.", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -55,7 +58,7 @@ def transfer_deck(header, cells, cycles=CYCLES, template=TRANSFER):
         elif CYCLES_LINE.match(line):
             line = f".param cycles = {cycles}"
             sized += 1
-        deck.append(line)
+        deck.append(INNER.sub(r"\1_", line))
     if core != 1 or sized != 1:
         raise BenchError(f"{template} must include {CORE.relative_to(ROOT)} once and set "
                          f".param cycles once")

@@ -163,6 +163,9 @@ class NetlistTest(unittest.TestCase):
         self.assertEqual(cells, [])
         self.assertFalse([line for line in includes if "$" in line])
         self.assertIn("set num_threads=1", lines)
+        # inner nets of the flat core by Magic's names
+        self.assertIn("v(xcore.xintegrator_sump)", deck)
+        self.assertNotIn("xcore.xintegrator.", deck)
 
     def test_transfer_deck_template_refused(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+import argparse
+import heapq
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+
+import netlist
+
+LINES = ("p1", "p1b", "p1a", "p2", "p2b", "p2a", "p2p", "p2pb", "p2n", "p2nb", "rsti", "rstib")
+CELL = "ankercharge_core"
+
+
+def pieces(line, nets):
+    """The line's own net and every rc piece of it (LINE__...)."""
+    return {net for net in nets if net == line or net.startswith(line + "__")}
+
+
+def distances(start, resistors, ends):
+    """The least resistance from start to every node of the resistor graph that it reaches."""
+    best = {start: 0.0}
+    queue = [(0.0, start)]
+    while queue:
+        ohms, node = heapq.heappop(queue)
+        if ohms > best.get(node, float("inf")):
+            continue
+        for other, value in resistors.get(node, ()):
+            total = ohms + value
+            if total < best.get(other, float("inf")):
+                best[other] = total
+                heapq.heappush(queue, (total, other))
+    missing = [end for end in ends if end not in best]
+    if missing:
+        raise SystemExit(f"line_rc: {missing[0]} is not joined to {start} by resistors")
+    return best
+
+
+def metal(end, best, resistors):
+    """Resistance to the node from which the gate end's own contact and poly piece leaves."""
+    return min(best[other] for other, value in resistors[end] if abs(best[other] + value - best[end]) < 1e-9)
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="Wire resistance and capacitance of each clock line in Magic's rc netlist of the core.")
+    parser.add_argument("netlist", help="the rc netlist of ankercharge_core")
+    options = parser.parse_args()
+    try:
+        cells = netlist.parse_netlist(netlist.read_text(options.netlist), options.netlist).subcircuits
+    except netlist.NetlistError as error:
+        raise SystemExit(f"line_rc: {error}") from None
+    if CELL not in cells:
+        raise SystemExit(f"line_rc: {options.netlist} has no subcircuit {CELL}")
+    core = cells[CELL]
+
+    resistors, capacitance, gates = {}, {}, {}
+    for element in netlist.elements_of(core):
+        if element.nodes is None:
+            continue
+        nodes = [net for _, net in element.nodes]
+        value = netlist.number(element.tokens[3]) if element.letter in "rc" else 0.0
+        if value is None:
+            raise SystemExit(f"line_rc: {element.where}: {element.name} has no value")
+        if element.letter == "r":
+            for a, b in ((nodes[0], nodes[1]), (nodes[1], nodes[0])):
+                resistors.setdefault(a, []).append((b, value))
+        elif element.letter == "c":
+            for net in nodes[:2]:
+                capacitance[net] = capacitance.get(net, 0.0) + value
+        elif netlist.is_mosfet(element):
+            drain, gate, source = nodes[:3]
+            gates.setdefault(gate, []).append((drain, source))
+
+    print("| line | wire C (fF) | metal R to the farthest gate (ohm) | metal R x C (ps) | "
+          "R with the gate's contact and poly (ohm) |")
+    print("|---|---|---|---|---|")
+    for line in LINES:
+        own = pieces(line, set(resistors) | set(capacitance) | set(gates))
+        if line not in own:
+            raise SystemExit(f"line_rc: {CELL} has no net {line}")
+        # gate ends are gates on the line of devices that do not drive it
+        ends = [net for net in own if net in gates
+                and any(drain not in own and source not in own for drain, source in gates[net])]
+        if not ends:
+            raise SystemExit(f"line_rc: {line} has no gate end")
+        best = distances(line, resistors, ends)
+        wire = max(metal(end, best, resistors) for end in ends)
+        whole = max(best[end] for end in ends)
+        farads = sum(capacitance.get(net, 0.0) for net in own)
+        print(f"| {line} | {farads * 1e15:.1f} | {wire:.0f} | {wire * farads * 1e12:.2f} | {whole:.0f} |")
+
+
+if __name__ == "__main__":
+    main()
