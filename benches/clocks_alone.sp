@@ -60,6 +60,9 @@ cgate_p2nb p2nb 0 27.8f
 cgate_rsti rsti 0 4.7f
 cgate_rstib rstib 0 6.7f
 
+* steps that follow the edges, as in the clocks bench
+.options trtol=1
+
 .control
 set num_threads=1
 save v(vdd) v(clk) v(d) v(p1) v(p1b) v(p1a) v(p2) v(p2b) v(p2a) v(p2p) v(p2pb) v(p2n) v(p2nb) v(rsti) v(rstib) i(vclocks)
@@ -78,7 +81,7 @@ let start_ok = (v(p1) gt high) and (v(p1a) gt high) and (v(p1b) lt low) and (v(p
 if start_ok
   * TRANSIENT
   let stop = cycles*period + 30n
-  tran 20p $&stop 0 20p
+  tran 1n $&stop 0 2n
 
   let stop = cycles*period + 30n
   let supply = v(vdd)[0]
