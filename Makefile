@@ -10,7 +10,7 @@ PYTHON := python3
 GDS := build/gds
 EXTRACTED := build/extracted
 
-.PHONY: typ test corners mc crossings timing stimulus signoff gds pex layout picture line-rc model ctrl datasheet
+.PHONY: typ test corners mc crossings timing stimulus signoff gds pex layout picture line-rc coupling model ctrl datasheet
 
 # the whole integrator at 1.8 V, 27 C, 5 MHz, 100 cycles, with its core drawn and extracted
 typ: pex
@@ -39,6 +39,11 @@ layout: pex
 # the core's clock_ends bench in the last `signoff run signoff/ankercharge_core.toml` read it
 line-rc:
 	$(PYTHON) tools/line_rc.py build/signoff/ankercharge_core/spec/clock_ends/tt/cells.spice
+
+# Coupling from each clock line to the summing nodes, vcmfb, the left plates and the bias lines
+# in Magic's netlist of the core from `make pex`
+coupling:
+	$(PYTHON) tools/clock_coupling.py $(EXTRACTED)/ankercharge_core.spice
 
 # doc/layout.png, the whole core rendered by its layout script with the PDK's layer colours
 picture:

@@ -665,3 +665,22 @@ The clock-end bench read Magic's rc netlist too slowly
    it took 612 s with one reset and two measured cycles, and the gate ends and the drivers
    differed by at most 3 ps in every margin. The deck first lacked the kit's inverter cells,
    which a command bench must include itself.
+
+The pex_merge bench lost its summing-node probes
+   The first clean-clone CI run with the core drawn failed the pex_merge row with no value:
+   the transfer deck probes v(xcore.xintegrator.sump), which signoff renames for the decks it
+   runs itself, but pex_merge builds its own decks, and in the flat core Magic names the net
+   xintegrator_sump. The bench now writes the inner nets of the core by Magic's names. It then
+   read 1.46e-4 % of the step at tt between Magic's 402 transistors and the merged 159.
+
+The clock benches took most of the new CI time at a fixed step
+   The same CI run took 102 CPU minutes for the whole run against the budget's 100. The clocks
+   bench, now on the whole extracted core, took about 105 s a corner at its fixed 20 ps step,
+   and the clocks_alone bench about 75 s. Both now let ngspice choose its step from the edges
+   (trtol = 1, steps of at most 2 ns between edges), which every line shares, and take about
+   10 s and 7 s a corner. On the core at tt, ss_cold and ff_hot the margins moved by at most
+   4 ps and the slowest edge read 12 to 15 ps longer. On the block alone the edges read up to
+   72 ps longer (0.533 against 0.461 ns at ss_cold), which errs toward the limit. With the
+   CMFB lines put back in their first order in a scratch copy, the bench at tt still counted
+   the bit error of the p2b dip.
+

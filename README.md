@@ -196,6 +196,7 @@ The tools are those of the machine: ngspice, Magic, Netgen, KLayout with its Pyt
 | make layout | draws every block and the core, extracts them and re-simulates the transfer bench at tt on the core's merged extraction |
 | make picture | renders doc/layout.png, the whole core, from its layout script |
 | make line-rc | the wire resistance and capacitance of each clock line in the core's rc netlist, from the last `signoff run` of signoff/ankercharge_core.toml (tools/line_rc.py) |
+| make coupling | the coupling capacitance from each clock line to the summing nodes, vcmfb, the Cs left plates and the bias lines in Magic's netlist of the core (tools/clock_coupling.py) |
 | make corners | every bench at tt, ss_cold, ss_hot and ff_hot, logs and tables in results/corners |
 | make mc | transfer, 20 mismatch samples of 32 cycles at ss_cold, in results/mc |
 | make crossings | the blocks' shortest benches at the crossings of the specification's ranges, in results/crossings |
