@@ -7,6 +7,93 @@ this kind differ by about two times in speed, so run times are compared only as 
 measured in one sitting, and the budget is set on the slower kind, where the models
 configuration took 128 CPU minutes before the model bench existed.
 
+With the whole core drawn
+-------------------------
+
+The targets stay at most 100 CPU minutes for a clean-clone ``.ci/run`` on 8 cores and at most
+70 minutes on 2 cores. With the bias and clocks drawn, every bench that instantiates the core
+simulates its merged extraction (402 transistors of Magic's into 159), and three analog
+configurations join the integrator's. The first clean-clone run of this work took 102 CPU
+minutes, with pex_merge failing early (design notes, Whole core drawn). The clocks bench on the
+whole core took about 105 s a corner at its fixed 20 ps step and the clocks_alone bench 75 s,
+so both now step with the edges. The run below, on the commit that made that change, meets
+the 8-core target.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clean-clone ``.ci/run``, 2026-12-25, empty HOME
+     - wall time
+     - CPU time
+   * - 8 cores: signoff/ankercharge.toml
+     - 14 min 11 s
+     - 4,678 s user, 45 s system
+   * - 8 cores: signoff/ankercharge_bias.toml
+     - 4 s
+     - 7 s user, 1 s system
+   * - 8 cores: signoff/ankercharge_clocks.toml
+     - 7 s
+     - 21 s user, 1 s system
+   * - 8 cores: signoff/ankercharge_core.toml
+     - 5 min 0 s
+     - 830 s user, 3 s system
+   * - 8 cores: signoff/ankercharge_integrator.toml
+     - 9 s
+     - 18 s user, 2 s system
+   * - 8 cores: whole run
+     - 19 min 57 s
+     - 5,587 s user, 55 s system (94 CPU minutes)
+   * - 2 cores (``taskset -c 0,1``): whole run
+     - TWO_CORE_WALL
+     - TWO_CORE_CPU
+
+Every configuration ended in SIGNOFF PASS. The core's configuration is the new cost: its
+clock_ends bench simulates Magic's rc netlist of the whole core, whose vdd and vss meshes hold
+most of its 39,000 resistors, and it took cpu_s of 282, 261 and 260 s at tt, ss_cold and
+ff_hot for one cycle in reset and one after it. The CPU time of each bench of the models
+configuration in the 8-core run is below, timed as in the next section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench (8-core run)
+     - runs
+     - CPU time
+   * - transfer, four corners of 100 cycles
+     - 4
+     - 681 s
+   * - transfer, 20 mismatch samples of 32 cycles at ss_cold
+     - 20
+     - 1,116 s
+   * - startup (the whole IP with the controller's cells)
+     - 4
+     - 964 s
+   * - model (cpu_s of its four simulations and Icarus)
+     - 4
+     - 617 s
+   * - ota_dc (clocked servo, schematic)
+     - 4
+     - 364 s
+   * - pex_merge (Magic's netlist of the core 138 s, merged 56 s)
+     - 1
+     - 196 s
+   * - ctrl_flow (cpu_s)
+     - 1
+     - 73 s
+   * - settle
+     - 4
+     - 65 s
+   * - clocks (ten cycles on the whole core, steps with the edges)
+     - 4
+     - 31 s
+   * - loop, noise, ron, ctrl_sim
+     - 14
+     - 13 s
+   * - faults check (five faults, the clock slips each with ``make pex`` and one bench at tt
+       on a clean and a patched copy)
+     - 9
+     - 296 s wall
+
 With the merged extraction
 --------------------------
 

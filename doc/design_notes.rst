@@ -666,6 +666,92 @@ The clock-end bench read Magic's rc netlist too slowly
    differed by at most 3 ps in every margin. The deck first lacked the kit's inverter cells,
    which a command bench must include itself.
 
+Clock lines
+   Every clock line runs on met1 or above from its driver. In the clocks block it leaves its
+   driver's met2 bus (0.6 um wide, at most 5 um) on a met3 column (0.5 um, 14 to 18 um) to the
+   block's bottom edge, crosses the channel on met3 (p2, p2b and rstib also on 1 to 2 um of a
+   0.6 um met2 track), and enters the integrator. Li is used only inside a device's own strips
+   and gate contacts. The table gives each line's longest route in the integrator, then its
+   wire capacitance, the metal resistance from the driver to its farthest switch gate and their
+   product, from ``make line-rc`` on the rc netlist of the tt run of the clock_ends bench in the
+   clean-clone CI run of 2026-12-25, and the longest delay from the driver's 50 % crossing to a
+   gate end's that the bench read in that run. The product puts all of the line's capacitance at
+   its far end, so it bounds the metal's share of the delay. Each gate end also has its own
+   contact and poly piece of 0.4 to 0.9 kΩ, which loads only its own gate.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - line
+        - longest route in the integrator
+        - wire C (fF)
+        - metal R (Ω)
+        - R × C (ps)
+        - driver to gate (ps)
+      * - p1
+        - met2 bus 0.6 um along the top edge (108 um, fed at x = 40), met3 0.5 um down the east side to the CMFB, 236 um
+        - 85.4
+        - 41
+        - 3.5
+        - 3.7
+      * - p1b
+        - the same bus (fed at x = 46), met3 0.5 um to the CMFB, 210 um
+        - 82.6
+        - 43
+        - 3.6
+        - 4.6
+      * - rsti
+        - the same bus (fed at x = 62), met3 0.5 um to the CMFB, 237 um
+        - 86.3
+        - 116
+        - 10.0
+        - 2.2
+      * - p2
+        - met3 0.5 um to the CMFB, 241 um
+        - 63.9
+        - 35
+        - 2.2
+        - 2.6
+      * - p2b
+        - met3 0.5 um to the CMFB, 211 um
+        - 56.6
+        - 34
+        - 1.9
+        - 2.0
+      * - rstib
+        - met3 0.5 um to the CMFB, 210 um
+        - 52.4
+        - 34
+        - 1.8
+        - 2.0
+      * - p1a, p2a
+        - met3 0.5 um, 13 and 12 um, to the right-plate row's met2 gate bus
+        - 14.4, 14.4
+        - 5, 11
+        - 0.1, 0.2
+        - 1.3, 1.6
+      * - p2p, p2n
+        - met3 0.5 um, 11 and 12 um, to the NMOS transfer row's gate bus
+        - 16.1, 13.9
+        - 5, 76
+        - 0.1, 1.1
+        - 0, 3.3
+      * - p2pb, p2nb
+        - met3 0.5 um, 8 and 9 um, to the PMOS transfer row's gate bus
+        - 27.5, 26.3
+        - 16, 13
+        - 0.4, 0.3
+        - 0, 4.6
+
+   The bench reads a delay of 0 for p2p and p2pb because their gate ends crossed no later than
+   the node that carries the line's own name. Over the three corners of that run no line took
+   more than 7 ps from its driver to a gate. A search of Magic's capacitance netlist of the core
+   (``make coupling``) finds no coupling from a clock line to a bias line (vbn, vbp, vbpc,
+   vbnc). The largest to a guarded net is 0.66 fF from p2 to vbcm, and every one above 0.1 fF
+   joins a line to a node that a switch on that line connects (p2 and the CMFB refresh switch
+   on vbcm, rsti and the summing-node reset switch, the transfer gates' lines and the left
+   plates).
+
 The pex_merge bench lost its summing-node probes
    The first clean-clone CI run with the core drawn failed the pex_merge row with no value:
    the transfer deck probes v(xcore.xintegrator.sump), which signoff renames for the decks it

@@ -281,9 +281,12 @@ core with the controller's cells.
      - serious
      - A circuit fault in a drawn block is one slip made in both the schematic and the layout
        script, so LVS still matches, with a build that draws, extracts and merges again.
-     - Binds the drawing of the whole core, the next step. The clocks are not drawn yet, so
-       the three patches still change what the benches simulate, and the faults check of the
-       models configuration caught all three in the CI run. Open until the clocks are drawn.
+     - tests/faults/p1a_on_late_tap.patch, p1_taps_swapped.patch and d_latch_inverted.patch
+       now change circuits/clocks.spice and the device table of layout/clocks.py alike, and
+       each fault's build is ``make pex``. In the clean-clone CI run of 2026-12-25 with the
+       whole core drawn, the faults check of the models configuration caught all three on the
+       copies' own extractions: an advance of 0.162 ns at tt, a model step error of 0.283 %
+       at tt, and a void settle run. Fixed.
    * - R31
      - The plan's CI saving from the merge was a flat 45 %, but only the runs on the
        extracted core halve. Startup is bound by the controller's 54 cells, and pex_merge and
@@ -330,7 +333,13 @@ core with the controller's cells.
      - Every clock line on met1 or above with its RC under 20 ps, given per line in the design
        notes, and the core's own configuration extracts with resistance and reads the far
        ends of the lines.
-     - Binds the drawing of the whole core. Open.
+     - signoff/ankercharge_core.toml extracts the whole core with parasitics = "rc" and its
+       clock_ends bench reads the margins at the 53 switch gates that Magic gives nodes of
+       their own. In the clean-clone CI run of 2026-12-25 the non-overlap there read 2.48,
+       3.64 and 1.94 ns and the advance 1.41, 2.01 and 1.06 ns at tt, ss_cold and ff_hot,
+       within 5 ps of the same margins at the drivers, and no line took more than 7 ps from
+       its driver to a gate. The metal R times wire C of each line in that run's rc netlist is
+       at most 10 ps (design notes, Whole core drawn). Fixed.
    * - R36
      - The residual-offset row of the chopping mode, referred to the unswapped input, would
        report the whole OTA offset (−1.9 to +2.2 mV), about 40 times its 50 uV limit.

@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-import argparse
-import os
-
-from devices import BUS_WIDTH, Drawing, above, below, fet_row, render, row_length, snap, trunk
+from devices import BUS_WIDTH, above, below, command, fet_row, row_length, snap, trunk
 
 # FLOORPLAN
 EAST = 23.5
@@ -134,17 +131,7 @@ def bias(d):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draws ankercharge_bias on SKY130.")
-    parser.add_argument("gds", help="GDS file to write")
-    parser.add_argument("--png", help="also render the layout to this PNG")
-    parser.add_argument("--cell", default="ankercharge_bias")
-    args = parser.parse_args()
-    d = Drawing(args.cell)
-    bias(d)
-    os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
-    d.layout.write(args.gds)
-    if args.png:
-        render(args.gds, args.png)
+    command("ankercharge_bias", bias, "Draws ankercharge_bias on SKY130.")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
-import argparse
-import os
-
-from devices import (BUS_PITCH, BUS_WIDTH, ISLAND_GAP, SD, Drawing, above, below, fet_row, render, snap,
-                     tap_strip, trunk)
+from devices import (BUS_PITCH, BUS_WIDTH, ISLAND_GAP, SD, Drawing, above, below, command, fet_row,
+                     snap, tap_strip, trunk)
 
 EAST = 108.0
 SLICE_GAP = 0.4      # between the buses of neighbouring slices
@@ -395,17 +392,7 @@ def clocks(d):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draws ankercharge_clocks on SKY130.")
-    parser.add_argument("gds", help="GDS file to write")
-    parser.add_argument("--png", help="also render the layout to this PNG")
-    parser.add_argument("--cell", default="ankercharge_clocks")
-    args = parser.parse_args()
-    d = Drawing(args.cell)
-    clocks(d)
-    os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
-    d.layout.write(args.gds)
-    if args.png:
-        render(args.gds, args.png, width=1600, height=500)
+    command("ankercharge_clocks", clocks, "Draws ankercharge_clocks on SKY130.", picture=(1600, 500))
 
 
 if __name__ == "__main__":

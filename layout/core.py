@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
-import argparse
-import os
-
 import klayout.db as db
 
 from bias import bias
 from clocks import clocks
-from devices import Drawing, render
+from devices import Drawing, command
 from integrator import integrator
 
 # FLOORPLAN
@@ -228,17 +225,7 @@ def core(d):
 
 
 def main():
-    parser = argparse.ArgumentParser(
-        description="Draws ankercharge_core (bias, integrator and clocks joined by drawn wires) on SKY130.")
-    parser.add_argument("gds", help="GDS file to write")
-    parser.add_argument("--png", help="also render the layout to this PNG")
-    args = parser.parse_args()
-    d = Drawing("ankercharge_core")
-    core(d)
-    os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
-    d.layout.write(args.gds)
-    if args.png:
-        render(args.gds, args.png, 700, 1200)
+    command("ankercharge_core", core, "Draws ankercharge_core (bias, integrator and clocks joined by drawn wires) on SKY130.", picture=(700, 1200))
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import argparse
 import os
 
 import klayout.db as db
@@ -313,3 +314,16 @@ def render(gds, png, width=560, height=1200):
     view.zoom_fit()
     view.save_image(png, width, height)
 
+
+def command(cell, draw, description, picture=(560, 1200)):
+    """A layout script's command line: draws the cell, writes its GDS and, when asked, a PNG."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("gds", help="GDS file to write")
+    parser.add_argument("--png", help="also render the layout to this PNG")
+    args = parser.parse_args()
+    d = Drawing(cell)
+    draw(d)
+    os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
+    d.layout.write(args.gds)
+    if args.png:
+        render(args.gds, args.png, *picture)

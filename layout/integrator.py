@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
-import argparse
-import os
-
-from devices import (BUS_PITCH, BUS_WIDTH, ISLAND_GAP, Drawing, above, below, fet_row,
-                     fingers, islands, mim_unit, render, row_length, trunk)
+from devices import (BUS_PITCH, BUS_WIDTH, ISLAND_GAP, above, below, command, fet_row, fingers,
+                     islands, mim_unit, row_length, trunk)
 
 
 # OTA
@@ -461,18 +458,7 @@ def integrator(d):
 
 
 def main():
-    parser = argparse.ArgumentParser(
-        description="Draws ankercharge_integrator (OTA, CMFB and network in one cell) on SKY130.")
-    parser.add_argument("gds", help="GDS file to write")
-    parser.add_argument("--png", help="also render the layout to this PNG")
-    parser.add_argument("--cell", default="ankercharge_integrator")
-    args = parser.parse_args()
-    d = Drawing(args.cell)
-    integrator(d)
-    os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
-    d.layout.write(args.gds)
-    if args.png:
-        render(args.gds, args.png)
+    command("ankercharge_integrator", integrator, "Draws ankercharge_integrator (OTA, CMFB and network in one cell) on SKY130.")
 
 
 if __name__ == "__main__":

@@ -490,13 +490,7 @@ def main(argv=None):
     try:
         if options.cycles < 1 or options.reset_cycles < 1:
             raise ClockEndsError("at least one cycle in reset and one after it are needed")
-        environment = {}
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-            if not os.environ.get(name):
-                raise ClockEndsError(f"{name} is not set; run this through signoff")
-            environment[name] = os.environ[name]
-        result = bench(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
-                       environment["SIGNOFF_DIR"], options.cycles, options.reset_cycles)
+        result = bench(*ngspice.signoff_paths(), options.cycles, options.reset_cycles)
     except (ClockEndsError, netlist.NetlistError, ngspice.SimulationError) as error:
         print(f"clockends: {error}", file=sys.stderr)
         return 2

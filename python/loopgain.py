@@ -1,6 +1,5 @@
 import cmath
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -450,21 +449,15 @@ def run_ngspice(directory, deck):
 
 def main(argv=None):
     try:
-        environment = {}
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-            if not os.environ.get(name):
-                raise LoopGainError(f"{name} is not set; run this through signoff")
-            environment[name] = os.environ[name]
-        directory = environment["SIGNOFF_DIR"]
-        deck, broken, bias_source = build_deck(environment["SIGNOFF_HEADER"],
-                                               environment["SIGNOFF_NETLIST"])
+        header, cells, directory = ngspice.signoff_paths()
+        deck, broken, bias_source = build_deck(header, cells)
         loads = "with estimated wire loads" if broken.form == "schematic" else "without added loads"
         print(f"{broken.form} {CELL} {loads}, {BIAS} from {bias_source}")
         print("gates moved: " + ", ".join(f"{count} on {net}" for net, count in broken.moved.items()))
         run_ngspice(directory, deck)
         figures = {(state, loop): measure(directory, state, loop)
                    for state, _ in STATES for loop in LOOPS}
-    except netlist.NetlistError as error:
+    except (netlist.NetlistError, ngspice.SimulationError) as error:
         print(f"loopgain: {error}", file=sys.stderr)
         return 2
 

@@ -272,13 +272,7 @@ def main(argv=None):
         if arguments.defaults:
             write_defaults(*arguments.defaults, arguments.run)
             return 0
-        environment = {}
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-            if not os.environ.get(name):
-                raise BenchError(f"{name} is not set; run this through signoff")
-            environment[name] = os.environ[name]
-        figures, comparison, sfdr = bench(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
-                                          environment["SIGNOFF_DIR"])
+        figures, comparison, sfdr = bench(*ngspice.signoff_paths())
     except (BenchError, ngspice.SimulationError, modelfit.FitError, modelcompare.CompareError,
             spectrum.SpectrumError) as error:
         print(f"modelbench: {error}", file=sys.stderr)

@@ -140,6 +140,14 @@ def read_definitions(path):
 
 # ELEMENTS
 
+def read_subcircuit(path, name):
+    """One subcircuit of a netlist file; a missing one is an error."""
+    found = parse_netlist(read_text(path), str(path)).subcircuits.get(name)
+    if found is None:
+        raise NetlistError(f"{path} has no subcircuit {name}")
+    return found
+
+
 def parse_element(tokens, where):
     name = tokens[0]
     letter = name[0].lower()

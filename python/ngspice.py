@@ -10,6 +10,15 @@ class SimulationError(Exception):
     pass
 
 
+def signoff_paths():
+    """The header, netlist and run folder that signoff gives a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    for name in names:
+        if not os.environ.get(name):
+            raise SimulationError(f"{name} is not set; run this through signoff")
+    return tuple(os.environ[name] for name in names)
+
+
 def start(directory, deck, deck_name="run.sp", log_name="run.log"):
     """ngspice in batch mode on a deck written into its own folder; the process and its open log."""
     directory = Path(directory)

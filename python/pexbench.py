@@ -194,13 +194,7 @@ def bench(header, cells, directory, magic_path=MAGIC):
 
 def main(argv=None):
     try:
-        environment = {}
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-            if not os.environ.get(name):
-                raise BenchError(f"{name} is not set; run this through signoff")
-            environment[name] = os.environ[name]
-        figures = bench(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
-                        environment["SIGNOFF_DIR"])
+        figures = bench(*ngspice.signoff_paths())
     except (BenchError, netlist.NetlistError, ngspice.SimulationError) as error:
         print(f"pexbench: {error}", file=sys.stderr)
         return 2

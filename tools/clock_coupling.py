@@ -21,18 +21,16 @@ def main():
     parser.add_argument("netlist", help="Magic's capacitance-only netlist of ankercharge_core")
     options = parser.parse_args()
     try:
-        cells = netlist.parse_netlist(netlist.read_text(options.netlist), options.netlist).subcircuits
+        core = netlist.read_subcircuit(options.netlist, CELL)
     except netlist.NetlistError as error:
         raise SystemExit(f"clock_coupling: {error}") from None
-    if CELL not in cells:
-        raise SystemExit(f"clock_coupling: {options.netlist} has no subcircuit {CELL}")
-    nets = netlist.nets_of(cells[CELL])
+    nets = netlist.nets_of(core)
     for net in LINES + GUARDED:
         if net not in nets:
             raise SystemExit(f"clock_coupling: {CELL} has no net {net}")
 
     coupling = {}
-    for element in netlist.elements_of(cells[CELL]):
+    for element in netlist.elements_of(core):
         if element.letter != "c":
             continue
         value = netlist.number(element.tokens[3])

@@ -47,12 +47,9 @@ def main():
     parser.add_argument("netlist", help="the rc netlist of ankercharge_core")
     options = parser.parse_args()
     try:
-        cells = netlist.parse_netlist(netlist.read_text(options.netlist), options.netlist).subcircuits
+        core = netlist.read_subcircuit(options.netlist, CELL)
     except netlist.NetlistError as error:
         raise SystemExit(f"line_rc: {error}") from None
-    if CELL not in cells:
-        raise SystemExit(f"line_rc: {options.netlist} has no subcircuit {CELL}")
-    core = cells[CELL]
 
     resistors, capacitance, gates = {}, {}, {}
     for element in netlist.elements_of(core):

@@ -57,7 +57,7 @@ The schematics of the drawn blocks hold devices only. Every device of the integr
 
 d needs 3 ns of setup to the fall of clk at the pins. d and rst pass latches that are transparent only in φ1, so neither can change a switch during φ2.
 
-While rst is high, reset switches hold the summing nodes at vcmi, the outputs at vcmo and the CMFB control node at its reference. The clocks block keeps φ1 running and holds the whole φ2 family low (p2, p2a, p2p and p2n low, p2b, p2pb and p2nb high), so no transfer disturbs the held nodes and the integrator leaves reset at zero (0.16 to 0.22 mV over the four corners on the merged extraction, in the clean-clone CI run of 2026-12-25). The latched reset changes only in φ1, so φ2 pulses are whole or absent. The output common mode needs about two cycles after the release to come within 10 mV of vcmo (start-up 3.2 us at tt in the same run, against 1.0 us while φ2 ran in reset), because the reset switches inject common-mode charge when they open. That does not move the differential output.
+While rst is high, reset switches hold the summing nodes at vcmi, the outputs at vcmo and the CMFB control node at its reference. The clocks block keeps φ1 running and holds the whole φ2 family low (p2, p2a, p2p and p2n low, p2b, p2pb and p2nb high), so no transfer disturbs the held nodes and the integrator leaves reset at zero (0.13 to 0.18 mV over the four corners on the whole core extracted, in the clean-clone CI run of 2026-12-25). The latched reset changes only in φ1, so φ2 pulses are whole or absent. After the release the output common mode settles within 10 mV of vcmo by 1.0 us at tt and ff_hot and 3.5 us at ss_cold and ss_hot in the same run, because the reset switches inject common-mode charge when they open, which the CMFB removes over a few refreshes. That does not move the differential output.
 
 ## Controller
 
@@ -127,32 +127,32 @@ model/ankercharge_model_defaults.svh holds the parameters that a chip simulation
 
 ## Results
 
-The tables were printed by tools/results_table.py from the `signoff run signoff/ankercharge.toml` of the clean-clone CI run of 2026-12-25 on 8 cores, with the merged extraction and the reset that holds φ2 off, which ended in SIGNOFF PASS. A 2-core run of the same commit gave the same figures. The noise row is a stretch row, so its miss gates nothing, and it stays listed in signoff/pending. The View column says where each figure comes from. "extracted" figures come from benches that instantiate the integrator core, which ran its extracted netlist (capacitance only, parallel fingers merged by `make pex`) with the bias and clocks blocks on their schematics. "schematic" figures come from single-block benches with estimated wire loads. "extracted, controller as kit cells" comes from the startup bench, which runs ankercharge with the extracted core and the controller's sky130_fd_sc_hd netlist. "model against extracted" is the model bench's comparison of the model, with its parameters from that corner's block runs, against the replayed transient of the extracted core, and "model" is a figure of the model alone. The controller's rows come from its Icarus benches on the RTL with the model (and the reset test also on the gate netlist) and from the routed controller, and are judged once, at tt. The whole IP's supply current is the startup bench's mean vdd current over its last 2 us with ready high, beside the locked supply row of the transfer bench, which measures the core alone. signoff's own table marks every row "on the schematic", because the undrawn bias and clocks blocks run from their schematics in the same benches; the run's netlists folder holds the extracted core it used.
+The tables were printed by tools/results_table.py from the `signoff run signoff/ankercharge.toml` of the clean-clone CI run of 2026-12-25 on 8 cores, with the whole core drawn and extracted, which ended in SIGNOFF PASS, as did the configurations of the drawn blocks and of the core. The noise row is a stretch row, so its miss gates nothing, and it stays listed in signoff/pending. The View column says where each figure comes from. "extracted" figures come from benches that instantiate the core, which ran Magic's extraction of the whole core (bias, integrator, clocks and the wires between them, capacitance only, parallel fingers merged by `make pex`), or, for the phase margins, from the loop bench on the extracted integrator cell with the bias on its schematic. "schematic" figures come from single-block benches with estimated wire loads. "extracted, controller as kit cells" comes from the startup bench, which runs ankercharge with the extracted core and the controller's sky130_fd_sc_hd netlist. "model against extracted" is the model bench's comparison of the model, with its parameters from that corner's block runs, against the replayed transient of the extracted core, and "model" is a figure of the model alone. The controller's rows come from its Icarus benches on the RTL with the model (and the reset test also on the gate netlist) and from the routed controller, and are judged once, at tt. The whole IP's supply current is the startup bench's mean vdd current over its last 2 us with ready high, beside the locked supply row of the transfer bench, which measures the core alone. signoff's own table marks every row of the models configuration "on the schematic", because each of those benches also runs a cell that has no layout here: the kit inverters of the bench fixture (sky130_fd_sc_hd__inv_2), the controller's cells in the startup bench, and the bias, OTA and CMFB schematics of the model bench's gain curve. signoff marks a row as extracted only while every cell that its bench runs is extracted. The run's netlists folder holds the extracted core that the benches used.
 
 | Figure | Unit | View | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| Charge error after fit | % FS | extracted | 0.0103 | 0.0132 | 0.0148 | 0.0122 |
-| Gain error against Cs/Ci | % | extracted | 0.042 | 0.026 | 0.030 | 0.052 |
-| Settling to 0.05 % | ns | extracted | 51.2 | 60.3 | 67.6 | 47.6 |
-| OTA gain over +-0.6 V | dB | schematic | 66.5 | 67.6 | 62.9 | 64.4 |
-| Differential phase margin | deg | extracted | 76.3 | 76.9 | 77.7 | 75.6 |
+| Charge error after fit | % FS | extracted | 0.0103 | 0.0131 | 0.0148 | 0.0121 |
+| Gain error against Cs/Ci | % | extracted | 0.042 | 0.027 | 0.030 | 0.052 |
+| Settling to 0.05 % | ns | extracted | 52.4 | 62.3 | 68.9 | 48.4 |
+| OTA gain over +-0.6 V | dB | schematic | 66.5 | 67.4 | 62.8 | 64.4 |
+| Differential phase margin | deg | extracted | 76.3 | 76.9 | 77.7 | 75.7 |
 | CMFB phase margin | deg | extracted | 87.7 | 82.9 | 86.2 | 88.7 |
-| Start-up to 10 mV | us | extracted, controller as kit cells | 3.20 | 3.50 | 3.60 | 0.90 |
-| Output left by reset | mV | extracted, controller as kit cells | 0.22 | 0.21 | 0.16 | 0.20 |
-| Supply current | uA | extracted | 348 |  |  |  |
-| Supply current of the whole IP, with the controller | uA | extracted, controller as kit cells | 350 | 339 | 340 | 360 |
+| Start-up to 10 mV | us | extracted, controller as kit cells | 1.00 | 3.50 | 3.50 | 0.90 |
+| Output left by reset | mV | extracted, controller as kit cells | 0.18 | 0.18 | 0.13 | 0.16 |
+| Supply current | uA | extracted | 340 |  |  |  |
+| Supply current of the whole IP, with the controller | uA | extracted, controller as kit cells | 341 | 331 | 334 | 352 |
 | Input noise estimate (stretch) | uVrms | schematic |  |  | 192 | 221 |
 | Largest differential output | V | extracted | 0.549 | 0.549 | 0.549 | 0.549 |
 | Input gate Ron, 0.6 to 1.2 V | kohm | schematic | 0.78 | 1.84 | 1.34 | 0.42 |
 | Reference gate Ron | kohm | schematic | 0.25 | 0.28 | 0.31 | 0.14 |
 | Output reset gate Ron | kohm | schematic | 0.99 | 4.59 | 3.10 | 0.60 |
-| Clock non-overlap | ns | schematic | 2.30 | 3.32 | 3.38 | 1.84 |
-| Clock advance | ns | schematic | 1.27 | 1.78 | 1.86 | 1.04 |
-| Slowest gate edge | ns | schematic | 0.46 | 0.63 | 0.67 | 0.41 |
-| Bit errors on the reference lines |  | schematic | 0 | 0 | 0 | 0 |
-| Model step error, replayed tone | % FS | model against extracted | 0.0071 | 0.0040 | 0.0039 | 0.0091 |
+| Clock non-overlap | ns | extracted | 2.39 | 3.56 | 3.59 | 1.88 |
+| Clock advance | ns | extracted | 1.32 | 1.91 | 1.97 | 1.00 |
+| Slowest gate edge | ns | extracted | 0.55 | 0.75 | 0.79 | 0.47 |
+| Bit errors on the reference lines |  | extracted | 0 | 0 | 0 | 0 |
+| Model step error, replayed tone | % FS | model against extracted | 0.0071 | 0.0041 | 0.0038 | 0.0090 |
 | Largest output, replayed tone | V | extracted | 0.361 | 0.361 | 0.361 | 0.360 |
-| SFDR of the modulator (stretch) | dB | model | 81.2 | 81.4 | 82.3 | 81.7 |
+| SFDR of the modulator (stretch) | dB | model | 80.6 | 81.3 | 81.9 | 83.0 |
 | Controller bench failures |  | RTL and model | 0 |  |  |  |
 | Unknown outputs after reset |  | RTL and gate-level | 0 |  |  |  |
 | Controller setup slack, slow and fast | ns | routed | 58.33 |  |  |  |
@@ -161,20 +161,36 @@ The tables were printed by tools/results_table.py from the `signoff run signoff/
 
 | Model parameter | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| k, transfer ratio |  | 0.49961 | 0.49969 | 0.49965 | 0.49954 |
+| k, transfer ratio |  | 0.49961 | 0.49968 | 0.49964 | 0.49954 |
 | vos, offset per transfer | mV | 0.010 | 0.002 | 0.002 | 0.015 |
 | A(0), OTA gain at the centre | dB | 69.2 | 69.7 | 68.7 | 68.0 |
 | Clip, negative | V | -1.000 | -1.000 | -0.931 | -1.000 |
 | Clip, positive | V | 1.000 | 1.000 | 0.931 | 1.000 |
-| Slew rate | V/us | 64.2 | 50.5 | 50.9 | 76.0 |
-| Settling time constant | ns | 4.75 | 5.39 | 6.27 | 4.56 |
-| Characterization fit residual | mV | 0.065 | 0.039 | 0.039 | 0.078 |
+| Slew rate | V/us | 62.1 | 49.0 | 49.7 | 73.7 |
+| Settling time constant | ns | 4.84 | 5.48 | 6.36 | 4.64 |
+| Characterization fit residual | mV | 0.065 | 0.040 | 0.039 | 0.076 |
 
 The model parameters come from the model bench at each corner: the gain curve from a .dc sweep of the OTA and CMFB schematics, k and vos from the characterization transient of the extracted core, and the slew rate and time constant from its step response. The ss_hot clip lies at ±0.931 V, where the gain falls below 40 dB; the other corners keep 40 dB to the end of the sweep. R is 0.5 at every corner.
 
-The same run gave these mismatch figures (20 fixed-seed samples, 32 cycles, ss_cold, merged extraction with m and mult on each merged device): worst charge error 0.0094 % of full scale, and untrimmed output offset from −1.34 to +1.78 mV per transfer. The per-sample figures differ from those of Magic's netlist in earlier runs (0.0097 % and −1.88 to +2.18 mV), because a merged device takes one mismatch draw for its fingers where Magic's fingers took one each, so the draws differ, while the offset's standard deviation (0.92 mV against 0.97 mV) and the mean charge error (0.0069 % against 0.0072 %) stay close. The pex_merge bench at tt read 8.06e-5 % of the 0.6 V step between the output increments on Magic's netlist (223 transistors) and on the merged one (49). The noise bench's known-answer case (a resistor on 1 pF at 85 C) read 0.54 % from kT/C. The drawn core alone (`signoff run signoff/ankercharge_integrator.toml`, same run) passed DRC in KLayout and Magic, LVS, extraction, its planted layout fault, and its differential phase margin of 75.6 to 76.9 degrees at tt, ss_cold and ff_hot, and ended in SIGNOFF PASS. The planted faults of both configurations were caught.
+The same run gave these mismatch figures (20 fixed-seed samples, 32 cycles, ss_cold, the whole core extracted and merged with m and mult on each merged device): worst charge error 0.0080 % of full scale, and untrimmed output offset from −2.30 to +2.02 mV per transfer, with a standard deviation of 1.28 mV. The offsets spread wider than in the run before the bias and clocks were drawn (−1.34 to +1.78 mV, 0.92 mV). The merged netlist now holds every device of the core, in another order, so each sample's draws differ, and we have not traced how much of the change comes from the draws and how much from the drawn bias block. The pex_merge bench at tt read 1.46e-4 % of the 0.6 V step between the output increments on Magic's netlist of the core (402 transistors) and on the merged one (159). The noise bench's known-answer case (a resistor on 1 pF at 85 C) read 0.54 % from kT/C. The planted faults of every configuration were caught: p1a_on_late_tap read an advance of 0.162 ns, p1_taps_swapped a model step error of 0.283 %, d_latch_inverted and hold_never_ends voided their runs, overload_raises_rst failed 276 checks of the controller bench, and LVS refused flipped_ci_unit and p2_lines_crossed.
 
-Limits are the specification's, in signoff/ankercharge.limits.toml. The noise row is a stretch row and stays above its 180 uVrms after three recorded attempts. The sweeps run by `make corners`, `make mc`, `make crossings`, `make timing` and `make model` keep their logs and tables in results/. The corners, mc, crossings and timing folders were recorded before the layout repair of the Cs column (design notes, Layout), and on Magic's unmerged netlist with φ2 running in reset, and were not rerun after those changes.
+The drawn blocks' own configurations, in the same run:
+
+| Configuration | Row | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| ankercharge_integrator | differential phase margin (deg) | 76.3 | 76.9 | 75.7 | ≥ 60 |
+| ankercharge_bias | worst mirror error (%) | 1.72 | 1.70 | 1.68 | ≤ 5 |
+| ankercharge_clocks | non-overlap (ns) | 2.32 | 3.41 | 1.83 | ≥ 1 |
+| ankercharge_clocks | advance (ns) | 1.24 | 1.84 | 0.93 | ≥ 0.5 |
+| ankercharge_clocks | slowest edge (ns) | 0.34 | 0.53 | 0.32 | ≤ 1 |
+| ankercharge_clocks | bit errors | 0 | 0 | 0 | 0 |
+| ankercharge_clocks | supply current (uA) | 6.9 | | | ≤ 60 |
+| ankercharge_core | non-overlap at the gate ends, rc netlist (ns) | 2.48 | 3.64 | 1.94 | ≥ 1 |
+| ankercharge_core | advance at the gate ends, rc netlist (ns) | 1.41 | 2.01 | 1.06 | ≥ 0.5 |
+
+The clock-end bench read 53 gate ends on the twelve lines, and at every corner each margin at the gate ends was within 5 ps of the same margin at the drivers. Each line's wire delay from its driver to its farthest gate end was at most 7 ps, and `make line-rc` on the tt run's rc netlist gives at most 10 ps for the metal R times the line's wire capacitance (rsti, 116 Ω and 86 fF); the gate ends' own contact and poly pieces add 0.4 to 0.9 kΩ each, which load only their own gate.
+
+Limits are the specification's, in signoff/ankercharge.limits.toml. The noise row is a stretch row and stays above its 180 uVrms after three recorded attempts. The sweeps run by `make corners`, `make mc`, `make crossings`, `make timing` and `make model` keep their logs and tables in results/. The corners, mc, crossings and timing folders were recorded before the layout repair of the Cs column (design notes, Layout), on Magic's unmerged netlist of the integrator with φ2 running in reset and the bias and clocks on their schematics, and were not rerun after those changes.
 
 ## Use
 
