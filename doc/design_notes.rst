@@ -619,6 +619,36 @@ The vbp finger of the bias row read up to 5.7 % high
    On the schematic the row reads 1.80, 1.68 and 1.79 % with every part under 2 %, and with
    vbp and vbpc swapped in a scratch copy it read 287 to 428 %.
 
+The bias rows are not whole units of the OTA's fingers
+   The reference and the CMFB replica are drawn with the gate lengths of the OTA devices they
+   copy and with dummies at the ends of their rows, but their schematic widths are not whole
+   multiples of the OTA's fingers (the reference sink is 16 um against the OTA's 18 um
+   fingers, the replica's sink 14.4 um and its controlled sink 7 um, its cascode 9 um against
+   11.25 um, its source 15 um against 12.5 um). Each is drawn as one finger of its own width,
+   or as equal fingers (the PMOS reference 2 x 10 um, its cascode 4 x 15 um, the replica's
+   cascode 3 x 15 um). Resizing them to whole units would move vbcm and every bias current,
+   so it is left open in signoff/pending.
+
+Contacts clashed where two bias rows shared a tap
+   The first bias drawing gave each diode-connected row its own top tap beside the cascode
+   row's, so the two taps overlapped with their contacts offset (licon and mcon spacing in
+   KLayout and Magic). The diodes' gate bus and top tap are now drawn over exactly the
+   cascode row's span, so the contacts coincide. A vss trunk's tap landing sat 0.05 um from a
+   source strip (met1 spacing) and now lands on that strip.
+
+Two rows of one clocks slice overlapped their gate buses
+   In the reset latch's slice two parts of one row differed in width by 0.58 um, so their gate
+   buses overlapped and LVS found phase1_n, phase1_on and rst_latched shorted. The rst input
+   pfet is now two fingers, and the script refuses parts that differ by more than 0.26 um. A
+   device entry with its gate on the wrong net (delay1d) left an open that LVS reported.
+
+A long phase2_late_n slowed the reference lines
+   In the clocks_alone bench the p2p and p2n falling edges took 1.19 ns at ss_cold, because
+   phase2_late_n carried 27 fF from the NORs at x = 22 to 27 um to the p2 driver at 100 um.
+   Moving the late2 stage beside the p2 drivers and keeping other met4 lines away brought it to
+   23.5 fF and 0.985 ns, and after the resizing for the core (below) every edge in the
+   core read under 0.8 ns.
+
 The first drawn clocks block ran twice as slow as its schematic
    The first cut ran every bus of a group of gates along the whole group, with met3 trunks at
    the least pitch and met4 lines side by side, so the weak nodes of the delay chains
@@ -663,8 +693,11 @@ The clock-end bench read Magic's rc netlist too slowly
    a run would take hours, and the default trtol read an edge of 0.314 ns as 0.71 ns. The
    bench uses trtol = 1 with a 10 ns maximum step and a cycle in reset and one after it. At tt
    it took 612 s with one reset and two measured cycles, and the gate ends and the drivers
-   differed by at most 3 ps in every margin. The deck first lacked the kit's inverter cells,
-   which a command bench must include itself.
+   differed by at most 3 ps in every margin. KLU factored the operating point
+   4.7 times faster but needed about 33 iterations a time point, and gear integration took 40 %
+   longer, so neither is used. The operating point needs gmin stepping (43 s), so the bench
+   takes its start state from the first transient point instead of a second op. The deck
+   first lacked the kit's inverter cells, which a command bench must include itself.
 
 Clock lines
    Every clock line runs on met1 or above from its driver. In the clocks block it leaves its
