@@ -16,8 +16,8 @@ simulates its merged extraction (402 transistors of Magic's into 159), and three
 configurations join the integrator's. The first clean-clone run of this work took 102 CPU
 minutes, with pex_merge failing early (design notes, Whole core drawn). The clocks bench on the
 whole core took about 105 s a corner at its fixed 20 ps step and the clocks_alone bench 75 s,
-so both now step with the edges. The run below, on the commit that made that change, meets
-the 8-core target.
+so both now step with the edges. The runs below, from the commit that made that change on,
+meet both targets.
 
 .. list-table::
    :header-rows: 1
@@ -43,11 +43,24 @@ the 8-core target.
    * - 8 cores: whole run
      - 19 min 57 s
      - 5,587 s user, 55 s system (94 CPU minutes)
-   * - 2 cores (``taskset -c 0,1``): whole run
-     - TWO_CORE_WALL
-     - TWO_CORE_CPU
+   * - 2 cores (``taskset -c 0,1``): signoff/ankercharge.toml
+     - 39 min 9 s
+     - 4,405 s user, 36 s system
+   * - 2 cores: signoff/ankercharge_core.toml
+     - 9 min 30 s
+     - 862 s user, 3 s system
+   * - 2 cores: the other three configurations
+     - 31 s
+     - 45 s user, 3 s system
+   * - 2 cores: whole run
+     - 49 min 34 s
+     - 5,333 s user, 45 s system (90 CPU minutes)
 
-Every configuration ended in SIGNOFF PASS. The core's configuration is the new cost: its
+Every configuration ended in SIGNOFF PASS in both runs, with every line of the models
+configuration's values.csv alike. The 2-core run was made right after the 8-core one, on the
+commit that only added the clock-coupling report and notes. Scaled by 1.42, it would take about
+70 minutes on the slowest machine recorded, within its 120 minutes. Both targets are met. The
+core's configuration is the new cost: its
 clock_ends bench simulates Magic's rc netlist of the whole core, whose vdd and vss meshes hold
 most of its 39,000 resistors, and it took cpu_s of 282, 261 and 260 s at tt, ss_cold and
 ff_hot for one cycle in reset and one after it. The CPU time of each bench of the models
