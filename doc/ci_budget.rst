@@ -59,7 +59,12 @@ meet both targets.
 Every configuration ended in SIGNOFF PASS in both runs, with every line of the models
 configuration's values.csv alike. The 2-core run was made right after the 8-core one, on the
 commit that only added the clock-coupling report and notes. Scaled by 1.42, it would take about
-70 minutes on the slowest machine recorded, within its 120 minutes. Both targets are met. The
+70 minutes on the slowest machine recorded, within its 120 minutes. Both targets are met. A
+last clean-clone run on 8 cores, on the commit after the shared command-line and signoff-path
+code of the layout scripts and command benches, ended in SIGNOFF PASS on every configuration
+in 19 min 20 s and 5,322 s user plus 52 s system (90 CPU minutes). Its values.csv matched the
+runs above line for line in every configuration but the core's, whose clock_ends margins moved
+by at most 0.5 ps. The
 core's configuration is the new cost: its
 clock_ends bench simulates Magic's rc netlist of the whole core, whose vdd and vss meshes hold
 most of its 39,000 resistors, and it took cpu_s of 282, 261 and 260 s at tt, ss_cold and
