@@ -11,6 +11,7 @@ from pathlib import Path
 
 import modelcompare
 import modelfit
+import netlist
 import ngspice
 import spectrum
 
@@ -93,15 +94,13 @@ def ideal_steps(pattern, ratio=0.5):
 
 # DECKS
 
-def core_includes(netlist):
+def core_includes(cells):
     """The core's instances-only schematic, unless the netlist holds the drawn core itself."""
     try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read {netlist}: {error.strerror or error}") from None
-    if re.search(r"^\s*\.subckt\s+ankercharge_core\s", text, re.IGNORECASE | re.MULTILINE):
-        return []
-    return [f".include {CORE}"]
+        definitions = netlist.read_definitions(cells)
+    except netlist.NetlistError as error:
+        raise BenchError(str(error)) from None
+    return [] if "ankercharge_core" in definitions else [f".include {CORE}"]
 
 
 def deck(title, header, netlist, body, lines=()):
