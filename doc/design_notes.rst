@@ -705,9 +705,9 @@ Clock lines
    block's bottom edge, crosses the channel on met3 (p2, p2b and rstib also on 1 to 2 um of a
    0.6 um met2 track), and enters the integrator. Li is used only inside a device's own strips
    and gate contacts. The table gives each line's longest route in the integrator, then its
-   wire capacitance, the metal resistance from the driver to its farthest switch gate and their
-   product, from ``make line-rc`` on the rc netlist of the tt run of the clock_ends bench in the
-   clean-clone CI run of 2026-12-25, and the longest delay from the driver's 50 % crossing to a
+   wire capacitance, the metal resistance from the driver to the farthest of the switch gates
+   that the clock-end bench reads, and their product, from ``make line-rc`` on the rc netlist
+   of the tt run of the clock_ends bench in the clean-clone CI run of 2026-12-25, and the longest delay from the driver's 50 % crossing to a
    gate end's that the bench read in that run. The product puts all of the line's capacitance at
    its far end, so it bounds the metal's share of the delay. Each gate end also has its own
    contact and poly piece of 0.4 to 0.9 kΩ, which loads only its own gate.
@@ -772,8 +772,8 @@ Clock lines
       * - p2pb, p2nb
         - met3 0.5 um, 8 and 9 um, to the PMOS transfer row's gate bus
         - 27.5, 26.3
-        - 16, 13
-        - 0.4, 0.3
+        - 5, 5
+        - 0.1, 0.1
         - 0, 4.6
 
    The bench reads a delay of 0 for p2p and p2pb because their gate ends crossed no later than

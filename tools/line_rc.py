@@ -6,6 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
+import clockends
 import netlist
 
 LINES = ("p1", "p1b", "p1a", "p2", "p2b", "p2a", "p2p", "p2pb", "p2n", "p2nb", "rsti", "rstib")
@@ -48,45 +49,36 @@ def main():
     options = parser.parse_args()
     try:
         core = netlist.read_subcircuit(options.netlist, CELL)
-    except netlist.NetlistError as error:
+        # the switch gates that the clock-end bench reads, the clocks block's own gates left out
+        ends = {line.name: line.ends for line in clockends.read_lines(options.netlist)}
+    except (netlist.NetlistError, clockends.ClockEndsError) as error:
         raise SystemExit(f"line_rc: {error}") from None
 
-    resistors, capacitance, gates = {}, {}, {}
+    resistors, capacitance = {}, {}
     for element in netlist.elements_of(core):
-        if element.nodes is None:
+        if element.letter not in "rc" or element.nodes is None:
             continue
         nodes = [net for _, net in element.nodes]
-        value = netlist.number(element.tokens[3]) if element.letter in "rc" else 0.0
+        value = netlist.number(element.tokens[3])
         if value is None:
             raise SystemExit(f"line_rc: {element.where}: {element.name} has no value")
         if element.letter == "r":
             for a, b in ((nodes[0], nodes[1]), (nodes[1], nodes[0])):
                 resistors.setdefault(a, []).append((b, value))
-        elif element.letter == "c":
-            for net in nodes[:2]:
+        else:
+            for net in nodes:
                 capacitance[net] = capacitance.get(net, 0.0) + value
-        elif netlist.is_mosfet(element):
-            drain, gate, source = nodes[:3]
-            gates.setdefault(gate, []).append((drain, source))
 
     print("| line | wire C (fF) | metal R to the farthest gate (ohm) | metal R x C (ps) | "
           "R with the gate's contact and poly (ohm) |")
     print("|---|---|---|---|---|")
     for line in LINES:
-        own = pieces(line, set(resistors) | set(capacitance) | set(gates))
-        if line not in own:
-            raise SystemExit(f"line_rc: {CELL} has no net {line}")
-        # gate ends are gates on the line of devices that do not drive it
-        ends = [net for net in own if net in gates
-                and any(drain not in own and source not in own for drain, source in gates[net])]
-        if not ends:
-            raise SystemExit(f"line_rc: {line} has no gate end")
-        best = distances(line, resistors, ends)
-        wire = max(metal(end, best, resistors) for end in ends)
-        whole = max(best[end] for end in ends)
+        own = pieces(line, set(resistors) | set(capacitance))
+        best = distances(line, resistors, ends[line])
+        wire = max(metal(end, best, resistors) for end in ends[line])
+        whole = max(best[end] for end in ends[line])
         farads = sum(capacitance.get(net, 0.0) for net in own)
         print(f"| {line} | {farads * 1e15:.1f} | {wire:.0f} | {wire * farads * 1e12:.2f} | {whole:.0f} |")
-
 
 if __name__ == "__main__":
     main()
