@@ -707,8 +707,9 @@ Clock lines
    and gate contacts. The table gives each line's longest route in the integrator, then its
    wire capacitance, the metal resistance from the driver to the farthest of the switch gates
    that the clock-end bench reads, and their product, from ``make line-rc`` on the rc netlist
-   of the tt run of the clock_ends bench in the clean-clone CI run of 2026-12-25, and the longest delay from the driver's 50 % crossing to a
-   gate end's that the bench read in that run. The product puts all of the line's capacitance at
+   of the tt run of the clock_ends bench in the clean-clone CI run of 2026-12-25, and the
+   longest delay from the driver's 50 % crossing to a gate end's that the bench read in that
+   run. The product puts all of the line's capacitance at
    its far end, so it bounds the metal's share of the delay. Each gate end also has its own
    contact and poly piece of 0.4 to 0.9 kΩ, which loads only its own gate.
 
