@@ -64,7 +64,9 @@ last clean-clone run on 8 cores, on the commit after the shared command-line and
 code of the layout scripts and command benches, ended in SIGNOFF PASS on every configuration
 in 19 min 20 s and 5,322 s user plus 52 s system (90 CPU minutes). Its values.csv matched the
 runs above line for line in every configuration but the core's, whose clock_ends margins moved
-by at most 0.5 ps. The
+by at most 0.5 ps. The final clean-clone run on 8 cores, after the clock benches' shared
+measurement include, passed every configuration in 18 min 11 s and 5,101 s user plus 51 s
+system (86 CPU minutes), with the models configuration's values.csv unchanged. The
 core's configuration is the new cost: its
 clock_ends bench simulates Magic's rc netlist of the whole core, whose vdd and vss meshes hold
 most of its 39,000 resistors, and it took cpu_s of 282, 261 and 260 s at tt, ss_cold and
