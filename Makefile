@@ -23,11 +23,15 @@ gds:
 	$(PYTHON) layout/clocks.py $(GDS)/ankercharge_clocks.gds
 	$(PYTHON) layout/core.py $(GDS)/ankercharge_core.gds
 
-# Magic's extractions of the drawn integrator (for the loop bench) and of the whole core, and
-# their copies with the parallel fingers merged, which the benches simulate; none is committed
+# Magic's extractions of the drawn blocks (the integrator also for the loop bench) and of the
+# whole core, and their copies with the parallel fingers merged, which the benches simulate;
+# none is committed
 pex: gds
-	signoff extract -D extracted= signoff/ankercharge_integrator.toml ankercharge_integrator
-	$(PYTHON) python/pexmerge.py $(EXTRACTED)/ankercharge_integrator.spice $(EXTRACTED)/ankercharge_integrator.merged.spice
+	for block in integrator bias clocks; do \
+	  signoff extract -D extracted= signoff/ankercharge_$$block.toml ankercharge_$$block && \
+	  $(PYTHON) python/pexmerge.py $(EXTRACTED)/ankercharge_$$block.spice \
+	    $(EXTRACTED)/ankercharge_$$block.merged.spice || exit 1; \
+	done
 	signoff extract -D core_extracted= $(CONFIG) ankercharge_core
 	$(PYTHON) python/pexmerge.py $(EXTRACTED)/ankercharge_core.spice $(EXTRACTED)/ankercharge_core.merged.spice
 
