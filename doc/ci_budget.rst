@@ -234,20 +234,21 @@ schematic, one after the other on an otherwise idle machine, and keeps both logs
 .. list-table::
    :header-rows: 1
 
-   * - run (``make timing``, 2026-12-25)
+   * - run (``make timing``, 2026-12-26)
      - CPU time
      - wall time
-   * - transfer, ss_cold, 100 cycles, extracted core
-     - 579 s user
-     - 9 min 39 s
+   * - transfer, ss_cold, 100 cycles, whole core extracted, fingers merged
+     - 187 s user
+     - 3 min 8 s
    * - transfer, ss_cold, 100 cycles, schematic
-     - 229 s user
-     - 3 min 49 s
+     - 153 s user
+     - 2 min 33 s
 
-The extracted run is 2.53 times slower than the schematic run, below the 2.7 that the plan
-allows for CI to stay near 30 minutes on 8 cores. The extraction is capacitance only, so the
-slowdown comes from the larger matrix and the flat netlist of separate fingers, not from extra
-nodes in a resistance network.
+With the whole core drawn and its fingers merged, the extracted run is 1.22 times slower than
+the schematic run. The first recording (2026-12-25), on Magic's netlist of the integrator alone
+with its separate fingers and the bias and clocks on their schematics, took 579 s against 229 s,
+2.53 times slower. The extraction is capacitance only, so what remains of the slowdown comes
+from the wire capacitances and the larger matrix, not from extra nodes in a resistance network.
 
 Clean-clone CI
 --------------

@@ -116,7 +116,7 @@ model/ankercharge_model_defaults.svh holds the parameters that a chip simulation
 | Layout | ankercharge_core drawn whole (bias, integrator, clocks and the wires between them), one script a block in layout/ |
 | DRC | KLayout and Magic full rules, zero errors, on each drawn block and on the core (signoff/ankercharge_bias.toml, ankercharge_clocks.toml, ankercharge_integrator.toml, ankercharge_core.toml) |
 | LVS | match on each drawn block and on the core (Magic and Netgen through signoff); a flipped Ci unit in the integrator and the p2 and p2b lines crossed in the core are planted faults that LVS refuses |
-| Extraction | capacitance only for the benches: `make pex` extracts the integrator and the whole core and merges Magic's parallel fingers (python/pexmerge.py, 385 transistors of the core into 159) into build/extracted/ankercharge_core.merged.spice, which the models configuration names as the core's extracted netlist, so every bench that instantiates the core runs the whole core extracted; the pex_merge bench holds it to Magic's netlist at tt. The core's own configuration extracts with wire resistance (parasitics = "rc") and simulates Magic's rc netlist as it stands, reading the clock margins at the switch gates at the ends of the lines |
+| Extraction | capacitance only for the benches: `make pex` extracts each drawn block and the whole core and merges Magic's parallel fingers (python/pexmerge.py: the core's 402 transistors into 159, the integrator's 223 into 49, the bias block's 34 into 18, the clocks block's 145 into 92) into build/extracted/CELL.merged.spice. The models configuration names the core's as the core's extracted netlist, so every bench that instantiates the core runs the whole core extracted, and the configurations of the integrator, the bias and the clocks each simulate their own; the pex_merge bench holds the core's to Magic's netlist at tt. The core's own configuration extracts with wire resistance (parasitics = "rc") and simulates Magic's rc netlist as it stands, reading the clock margins at the switch gates at the ends of the lines |
 | Model | model/ankercharge_model.sv, real-number SystemVerilog of ankercharge_core (see Model); its parameters come from block runs at each corner in the model bench, and its defaults from `make model` at tt |
 | Chip-simulation view | model/ankercharge.sv, the controller's RTL around ankercharge_model, with the ports of ankercharge |
 | Controller RTL | rtl/ankercharge_ctrl.sv, judged by ctrl_sim (self-checking bench around the model, and the reset test on the RTL and on the gate netlist) |
@@ -190,7 +190,7 @@ The drawn blocks' own configurations, in the same run:
 
 The clock-end bench read 53 gate ends on the twelve lines, and at every corner each margin at the gate ends was within 5 ps of the same margin at the drivers. Each line's wire delay from its driver to its farthest gate end was at most 7 ps, and `make line-rc` on the tt run's rc netlist gives at most 10 ps for the metal R times the line's wire capacitance (rsti, 116 Ω and 86 fF); the gate ends' own contact and poly pieces add 0.4 to 0.9 kΩ each, which load only their own gate.
 
-Limits are the specification's, in signoff/ankercharge.limits.toml. The noise row is a stretch row and stays above its 180 uVrms after three recorded attempts. The sweeps run by `make corners`, `make mc`, `make crossings`, `make timing` and `make model` keep their logs and tables in results/. The corners, mc, crossings and timing folders were recorded before the layout repair of the Cs column (design notes, Layout), on Magic's unmerged netlist of the integrator with φ2 running in reset and the bias and clocks on their schematics, and were not rerun after those changes.
+Limits are the specification's, in signoff/ankercharge.limits.toml. The noise row is a stretch row and stays above its 180 uVrms after three recorded attempts. The sweeps run by `make corners`, `make mc`, `make crossings`, `make timing` and `make model` keep their logs and tables in results/. All five were rerun on 2026-12-26 with the whole core drawn, extracted and merged: every row was met at every locked corner and every crossing except the noise stretch row (220.8 uVrms at ff_hot, as listed), and results/README.md gives the crossings and their least margins.
 
 ## Use
 
@@ -201,14 +201,14 @@ make typ     # the whole integrator at 1.8 V, 27 C, 5 MHz, for 100 cycles, with 
 make test    # the tests of the measurement, netlist and datasheet code, with both loop benches at tt
 ```
 
-The tools are those of the machine: ngspice, Magic, Netgen, KLayout with its Python module, Icarus Verilog 13 (iverilog, vvp), Yosys with read_slang, OpenROAD with the stock flow under $FLOW_HOME, Python 3 with numpy, GNU make, patch, the SKY130 PDK under $PDK_ROOT, and `signoff`, which is required. `make datasheet` installs matplotlib from the Python package registry into build/pylib when it is missing. `signoff run signoff/ankercharge.toml` runs every bench at every corner on the extracted core and judges each figure against the specification, and `signoff run` on signoff/ankercharge_integrator.toml, ankercharge_bias.toml, ankercharge_clocks.toml and ankercharge_core.toml judges each drawn block and the whole core alone (DRC, LVS, extraction and the block's own rows). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) runs the tests, draws the blocks and the core, extracts the integrator and the core and merges their fingers (`make pex`), synthesizes the controller's cell netlist, runs `signoff run` on each configuration, makes the datasheet again from that run's records, and prints the pending list, the wall and CPU time of each configuration, and the wall and CPU time of the whole run.
+The tools are those of the machine: ngspice, Magic, Netgen, KLayout with its Python module, Icarus Verilog 13 (iverilog, vvp), Yosys with read_slang, OpenROAD with the stock flow under $FLOW_HOME, Python 3 with numpy, GNU make, patch, the SKY130 PDK under $PDK_ROOT, and `signoff`, which is required. `make datasheet` installs matplotlib from the Python package registry into build/pylib when it is missing. `signoff run signoff/ankercharge.toml` runs every bench at every corner on the extracted core and judges each figure against the specification, and `signoff run` on signoff/ankercharge_integrator.toml, ankercharge_bias.toml, ankercharge_clocks.toml and ankercharge_core.toml judges each drawn block and the whole core alone (DRC, LVS, extraction and the block's own rows). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) runs the tests, draws the blocks and the core, extracts the drawn blocks and the core and merges their fingers (`make pex`), synthesizes the controller's cell netlist, runs `signoff run` on each configuration, makes the datasheet again from that run's records, and prints the pending list, the wall and CPU time of each configuration, and the wall and CPU time of the whole run.
 
 | Target | What it runs |
 |---|---|
 | make typ | draws and extracts the whole core, then the transfer bench at tt on its merged extraction |
 | make test | tests of the charge-sum, loop-gain, model-fit, comparison, spectrum, controller-bench, flow-report, netlist, finger-merge, pex_merge, clock-end and datasheet code, with both loop benches at tt |
 | make gds | draws build/gds/ankercharge_integrator.gds, ankercharge_bias.gds, ankercharge_clocks.gds and ankercharge_core.gds (never committed) |
-| make pex | extracts the drawn integrator and the whole core with Magic (build/extracted/ankercharge_integrator.spice and ankercharge_core.spice) and merges their parallel fingers into CELL.merged.spice beside them (none committed) |
+| make pex | extracts each drawn block (integrator, bias, clocks) and the whole core with Magic (build/extracted/CELL.spice) and merges their parallel fingers into CELL.merged.spice beside them (none committed) |
 | make layout | draws every block and the core, extracts them and re-simulates the transfer bench at tt on the core's merged extraction |
 | make picture | renders doc/layout.png, the whole core, from its layout script |
 | make line-rc | the wire resistance and capacitance of each clock line in the core's rc netlist, from the last `signoff run` of signoff/ankercharge_core.toml (tools/line_rc.py) |
