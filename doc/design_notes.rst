@@ -626,8 +626,23 @@ The bias rows are not whole units of the OTA's fingers
    fingers, the replica's sink 14.4 um and its controlled sink 7 um, its cascode 9 um against
    11.25 um, its source 15 um against 12.5 um). Each is drawn as one finger of its own width,
    or as equal fingers (the PMOS reference 2 x 10 um, its cascode 4 x 15 um, the replica's
-   cascode 3 x 15 um). Resizing them to whole units would move vbcm and every bias current,
-   so it is left open in signoff/pending.
+   cascode 3 x 15 um).
+
+   A replica of whole fingers at 1/N of an OTA half needs N to divide every finger count of
+   that half: tail 12 (of 24), input 8, fixed sink 8, controlled sink 4, NMOS cascode 8,
+   source 12, PMOS cascode 24. Their greatest common divisor is 4. A quarter replica would
+   draw 3 source and 3 tail fingers from vdd, about 35.6 uA against the 14.2 uA of today's
+   tenth (one source finger carries 6.50 uA and one tail finger 5.36 uA in the bias bench's
+   operating point at tt on the merged extraction of the bias block, run while this note was
+   written), and the bias block, which draws 45.1 uA from vdd with the 10 uA input in that
+   run, would go to about 66 uA against its budget of 50 uA (architecture, Blocks). An eighth
+   replica (about 48.7 uA in all) needs the OTA re-fingered: the controlled sinks as 8 fingers
+   a half, which lengthens the sink row from 65 um to 85 um against the OTA's 78 um span, so
+   they need a row of their own, the tail as 32 fingers of 7.5 um and the sources as 16 of
+   9.375 um a half. A reference sink of one 18 um finger on the 10 uA input would also set the
+   OTA's fixed sinks at 80 uA instead of 90 uA and move the rest onto the controlled sinks.
+   That is a new OTA drawing and a new operating point for every row, so it is left open in
+   signoff/pending with this analysis.
 
 Contacts clashed where two bias rows shared a tap
    The first bias drawing gave each diode-connected row its own top tap beside the cascode
