@@ -642,7 +642,12 @@ The bias rows are not whole units of the OTA's fingers
    9.375 um a half. A reference sink of one 18 um finger on the 10 uA input would also set the
    OTA's fixed sinks at 80 uA instead of 90 uA and move the rest onto the controlled sinks.
    That is a new OTA drawing and a new operating point for every row, so it is left open in
-   signoff/pending with this analysis.
+   signoff/pending with this analysis. What the widths cost is measured: the bias bench
+   compares single OTA fingers on the bias lines with the schematic's ratios, and on the
+   merged extraction of the bias block at tt (``signoff sim`` while this note was written) the
+   vbn sink finger (18 um against the 16 um reference) read 0.13 % off, the vbp source finger
+   (12.5 um against the reference's 10 um fingers) 1.72 % and the fold balance on vbcm 0.49 %,
+   all within the 5 % of the bias row; the cause of each part was not traced further.
 
 Contacts clashed where two bias rows shared a tap
    The first bias drawing gave each diode-connected row its own top tap beside the cascode
