@@ -172,7 +172,7 @@ The tables were printed by tools/results_table.py from the `signoff run signoff/
 
 The model parameters come from the model bench at each corner: the gain curve from a .dc sweep of the OTA and CMFB schematics, k and vos from the characterization transient of the extracted core, and the slew rate and time constant from its step response. The ss_hot clip lies at ±0.931 V, where the gain falls below 40 dB; the other corners keep 40 dB to the end of the sweep. R is 0.5 at every corner.
 
-The same run gave these mismatch figures (20 fixed-seed samples, 32 cycles, ss_cold, the whole core extracted and merged with m and mult on each merged device): worst charge error 0.0080 % of full scale, and untrimmed output offset from −2.30 to +2.02 mV per transfer, with a standard deviation of 1.28 mV. The offsets spread wider than in the run before the bias and clocks were drawn (−1.34 to +1.78 mV, 0.92 mV). The merged netlist now holds every device of the core, in another order, so each sample's draws differ, and we have not traced how much of the change comes from the draws and how much from the drawn bias block. The pex_merge bench at tt read 1.46e-4 % of the 0.6 V step between the output increments on Magic's netlist of the core (402 transistors) and on the merged one (159). The noise bench's known-answer case (a resistor on 1 pF at 85 C) read 0.54 % from kT/C. The planted faults of every configuration were caught: p1a_on_late_tap read an advance of 0.162 ns, p1_taps_swapped a model step error of 0.283 %, d_latch_inverted and hold_never_ends voided their runs, overload_raises_rst failed 276 checks of the controller bench, and LVS refused flipped_ci_unit and p2_lines_crossed.
+The same run gave these mismatch figures (20 fixed-seed samples, 32 cycles, ss_cold, the whole core extracted and merged with m and mult on each merged device): worst charge error 0.0080 % of full scale, and untrimmed output offset from −2.30 to +2.02 mV per transfer, with a standard deviation of 1.28 mV. The offsets spread wider than in the run before the bias and clocks were drawn (−1.34 to +1.78 mV, 0.92 mV). The merged netlist now holds every device of the core, in another order, so each sample's draws differ. A run of 60 samples of the same bench on the same netlist (`signoff sim` of the transfer bench at ss_cold, 32 cycles, made on 2026-12-26 outside CI) read a standard deviation of 1.04 mV over all 60 (range unchanged, worst charge error 0.0088 %), and 0.90 and 0.96 mV over samples 21 to 40 and 41 to 60. Sets of 20 draws on one netlist thus spread from 0.90 to 1.28 mV, and the earlier 0.92 mV lies within that, so the wider spread of the first 20 samples gives no sign of a change made by the drawn blocks. The pex_merge bench at tt read 1.46e-4 % of the 0.6 V step between the output increments on Magic's netlist of the core (402 transistors) and on the merged one (159). The noise bench's known-answer case (a resistor on 1 pF at 85 C) read 0.54 % from kT/C. The planted faults of every configuration were caught: p1a_on_late_tap read an advance of 0.162 ns, p1_taps_swapped a model step error of 0.283 %, d_latch_inverted and hold_never_ends voided their runs, overload_raises_rst failed 276 checks of the controller bench, and LVS refused flipped_ci_unit and p2_lines_crossed.
 
 The drawn blocks' own configurations, in the same run:
 
