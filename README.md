@@ -127,7 +127,7 @@ model/ankercharge_model_defaults.svh holds the parameters that a chip simulation
 
 ## Results
 
-The tables were printed by tools/results_table.py from the `signoff run signoff/ankercharge.toml` of the clean-clone CI run of 2026-12-25 on 8 cores, with the whole core drawn and extracted, which ended in SIGNOFF PASS, as did the configurations of the drawn blocks and of the core. The noise row is a stretch row, so its miss gates nothing, and it stays listed in signoff/pending. The View column says where each figure comes from. "extracted" figures come from benches that instantiate the core, which ran Magic's extraction of the whole core (bias, integrator, clocks and the wires between them, capacitance only, parallel fingers merged by `make pex`), or, for the phase margins, from the loop bench on the extracted integrator cell with the bias on its schematic. "schematic" figures come from single-block benches with estimated wire loads. "extracted, controller as kit cells" comes from the startup bench, which runs ankercharge with the extracted core and the controller's sky130_fd_sc_hd netlist. "model against extracted" is the model bench's comparison of the model, with its parameters from that corner's block runs, against the replayed transient of the extracted core, and "model" is a figure of the model alone. The controller's rows come from its Icarus benches on the RTL with the model (and the reset test also on the gate netlist) and from the routed controller, and are judged once, at tt. The whole IP's supply current is the startup bench's mean vdd current over its last 2 us with ready high, beside the locked supply row of the transfer bench, which measures the core alone. signoff's own table marks every row of the models configuration "on the schematic", because each of those benches also runs a cell that has no layout here: the kit inverters of the bench fixture (sky130_fd_sc_hd__inv_2), the controller's cells in the startup bench, and the bias, OTA and CMFB schematics of the model bench's gain curve. signoff marks a row as extracted only while every cell that its bench runs is extracted. The run's netlists folder holds the extracted core that the benches used.
+The tables were printed by tools/results_table.py from the `signoff run signoff/ankercharge.toml` of the clean-clone CI run of 2026-12-26 on 8 cores (the same values as the run of 2026-12-25, line for line), with the whole core drawn and extracted, which ended in SIGNOFF PASS, as did the configurations of the drawn blocks and of the core. The noise row is a stretch row, so its miss gates nothing, and it stays listed in signoff/pending. The View column says where each figure comes from. "extracted" figures come from benches that instantiate the core, which ran Magic's extraction of the whole core (bias, integrator, clocks and the wires between them, capacitance only, parallel fingers merged by `make pex`), or, for the phase margins, from the loop bench on the extracted integrator cell with the bias on its schematic. "schematic" figures come from single-block benches with estimated wire loads. "extracted, controller as kit cells" comes from the startup bench, which runs ankercharge with the extracted core and the controller's sky130_fd_sc_hd netlist. "model against extracted" is the model bench's comparison of the model, with its parameters from that corner's block runs, against the replayed transient of the extracted core, and "model" is a figure of the model alone. The controller's rows come from its Icarus benches on the RTL with the model (and the reset test also on the gate netlist) and from the routed controller, and are judged once, at tt. The whole IP's supply current is the startup bench's mean vdd current over its last 2 us with ready high, beside the locked supply row of the transfer bench, which measures the core alone. signoff's own table marks every row of the models configuration "on the schematic", because each of those benches also runs a cell that has no layout here: the kit inverters of the bench fixture (sky130_fd_sc_hd__inv_2), the controller's cells in the startup bench, and the bias, OTA and CMFB schematics of the model bench's gain curve. signoff marks a row as extracted only while every cell that its bench runs is extracted. The run's netlists folder holds the extracted core that the benches used.
 
 | Figure | Unit | View | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -174,7 +174,7 @@ The model parameters come from the model bench at each corner: the gain curve fr
 
 The same run gave these mismatch figures (20 fixed-seed samples, 32 cycles, ss_cold, the whole core extracted and merged with m and mult on each merged device): worst charge error 0.0080 % of full scale, and untrimmed output offset from −2.30 to +2.02 mV per transfer, with a standard deviation of 1.28 mV. The offsets spread wider than in the run before the bias and clocks were drawn (−1.34 to +1.78 mV, 0.92 mV). The merged netlist now holds every device of the core, in another order, so each sample's draws differ. A run of 60 samples of the same bench on the same netlist (`signoff sim` of the transfer bench at ss_cold, 32 cycles, made on 2026-12-26 outside CI) read a standard deviation of 1.04 mV over all 60 (range unchanged, worst charge error 0.0088 %), and 0.90 and 0.96 mV over samples 21 to 40 and 41 to 60. Sets of 20 draws on one netlist thus spread from 0.90 to 1.28 mV, and the earlier 0.92 mV lies within that, so the wider spread of the first 20 samples gives no sign of a change made by the drawn blocks. The pex_merge bench at tt read 1.46e-4 % of the 0.6 V step between the output increments on Magic's netlist of the core (402 transistors) and on the merged one (159). The noise bench's known-answer case (a resistor on 1 pF at 85 C) read 0.54 % from kT/C. The planted faults of every configuration were caught: p1a_on_late_tap read an advance of 0.162 ns, p1_taps_swapped a model step error of 0.283 %, d_latch_inverted and hold_never_ends voided their runs, overload_raises_rst failed 276 checks of the controller bench, and LVS refused flipped_ci_unit and p2_lines_crossed.
 
-The drawn blocks' own configurations, in the same run:
+The drawn blocks' own configurations, in the same run. The bias and clocks blocks are simulated on their own merged extractions (`make pex`); against Magic's separate fingers in the run of 2026-12-25 the bias row read the same to six digits and the clocks rows moved by at most 7 ps (the ss_cold edge, 0.533 to 0.539 ns).
 
 | Configuration | Row | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
@@ -182,7 +182,7 @@ The drawn blocks' own configurations, in the same run:
 | ankercharge_bias | worst mirror error (%) | 1.72 | 1.70 | 1.68 | ≤ 5 |
 | ankercharge_clocks | non-overlap (ns) | 2.32 | 3.41 | 1.83 | ≥ 1 |
 | ankercharge_clocks | advance (ns) | 1.24 | 1.84 | 0.93 | ≥ 0.5 |
-| ankercharge_clocks | slowest edge (ns) | 0.34 | 0.53 | 0.32 | ≤ 1 |
+| ankercharge_clocks | slowest edge (ns) | 0.34 | 0.54 | 0.32 | ≤ 1 |
 | ankercharge_clocks | bit errors | 0 | 0 | 0 | 0 |
 | ankercharge_clocks | supply current (uA) | 6.9 | | | ≤ 60 |
 | ankercharge_core | non-overlap at the gate ends, rc netlist (ns) | 2.48 | 3.64 | 1.94 | ≥ 1 |
