@@ -26,14 +26,15 @@ gds:
 # Magic's extractions of the drawn blocks (the integrator also for the loop bench) and of the
 # whole core, and their copies with the parallel fingers merged, which the benches simulate;
 # none is committed
+# (variable that names the merged netlist, configuration, cell)
+extract_and_merge = signoff extract -D $(1)= $(2) $(3) && \
+  $(PYTHON) python/pexmerge.py $(EXTRACTED)/$(3).spice $(EXTRACTED)/$(3).merged.spice
+
 pex: gds
-	for block in integrator bias clocks; do \
-	  signoff extract -D extracted= signoff/ankercharge_$$block.toml ankercharge_$$block && \
-	  $(PYTHON) python/pexmerge.py $(EXTRACTED)/ankercharge_$$block.spice \
-	    $(EXTRACTED)/ankercharge_$$block.merged.spice || exit 1; \
-	done
-	signoff extract -D core_extracted= $(CONFIG) ankercharge_core
-	$(PYTHON) python/pexmerge.py $(EXTRACTED)/ankercharge_core.spice $(EXTRACTED)/ankercharge_core.merged.spice
+	$(call extract_and_merge,extracted,signoff/ankercharge_integrator.toml,ankercharge_integrator)
+	$(call extract_and_merge,extracted,signoff/ankercharge_bias.toml,ankercharge_bias)
+	$(call extract_and_merge,extracted,signoff/ankercharge_clocks.toml,ankercharge_clocks)
+	$(call extract_and_merge,core_extracted,$(CONFIG),ankercharge_core)
 
 # draws and extracts every block and the core, and re-simulates the transfer at tt on the core's extraction
 layout: pex

@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 import clockends
 import netlist
 
-LINES = ("p1", "p1b", "p1a", "p2", "p2b", "p2a", "p2p", "p2pb", "p2n", "p2nb", "rsti", "rstib")
-CELL = "ankercharge_core"
+# the clock lines and the cell, as the clock-end bench names them
+LINES, CELL = clockends.LINES, clockends.CELL
 
 
 def pieces(line, nets):
@@ -48,9 +48,13 @@ def main():
     parser.add_argument("netlist", help="the rc netlist of ankercharge_core")
     options = parser.parse_args()
     try:
-        core = netlist.read_subcircuit(options.netlist, CELL)
+        text = netlist.read_text(options.netlist)
+        core = netlist.parse_netlist(text, options.netlist).subcircuits.get(CELL)
+        if core is None:
+            raise SystemExit(f"line_rc: {options.netlist} has no subcircuit {CELL}")
         # the switch gates that the clock-end bench reads, the clocks block's own gates left out
-        ends = {line.name: line.ends for line in clockends.read_lines(options.netlist)}
+        definitions = netlist.parse_definitions(text, options.netlist)
+        ends = {line.name: line.ends for line in clockends.find_lines(definitions)}
     except (netlist.NetlistError, clockends.ClockEndsError) as error:
         raise SystemExit(f"line_rc: {error}") from None
 
@@ -79,6 +83,7 @@ def main():
         whole = max(best[end] for end in ends[line])
         farads = sum(capacitance.get(net, 0.0) for net in own)
         print(f"| {line} | {farads * 1e15:.1f} | {wire:.0f} | {wire * farads * 1e12:.2f} | {whole:.0f} |")
+
 
 if __name__ == "__main__":
     main()
