@@ -58,6 +58,14 @@ section), so the merge of two small blocks changed nothing measurable in the tot
 5 CPU minutes of room on 8 cores. Scaled by 1.42, the 2-core run would take about 69 minutes
 on the slowest machine recorded, within its 120 minutes.
 
+A last clean-clone run on 8 cores, on the commit that takes the RC report's lines from the
+clock-end bench and extracts every cell through one make function, was made with a read-only
+copy of shared/ beside the clone, so signoff's lock check ran there and passed in every
+configuration. Every configuration ended in SIGNOFF PASS in 20 min 4 s and 5,636 s user plus
+57 s system (95 CPU minutes). Its values.csv matched the 8-core run above in every
+configuration but the core's, whose clock_ends margins moved by at most 0.3 ps. That commit
+changes no bench or circuit, so the 2-core run was not repeated on it.
+
 With the whole core drawn
 -------------------------
 
