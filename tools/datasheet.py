@@ -538,8 +538,14 @@ def render(label, specs, corners, values, supply, pictures, origin=None, documen
         "charge is transferred. The modulator bit d is decided during phase 1 from the output that "
         "the last transfer left, and the core takes it when clk falls. d needs 3 ns of setup to "
         "the fall of clk. The controller samples d on the same edge.",
+        "The core's phase-2 switches open a few nanoseconds after clk rises, so a next stage must "
+        "connect its sampling capacitors to voutp and voutn only once the core's phase 2 has ended. "
+        "A 0.5 pF next stage that samples from the rise of clk fails the specification's "
+        "charge-error limit.",
         "Asserting rst_n sets rst high and ready and overload low at once, without a clock edge. "
-        "While rst_n or en is low, rst stays high and holds the differential output at zero. The "
+        "While rst_n or en is low, rst stays high, and with nominal devices its switches hold the "
+        "differential output at zero and the output common mode at vcmo. The vcmo source must sink "
+        "the current that the OTA drives through the output reset gates while rst is high. The "
         "core keeps phase 1 running in reset and holds every phase-2 line off, so no transfer "
         "disturbs the held nodes and the integrator leaves reset at zero. Once "
         "both are high, rst falls and ready rises on the 8th rising edge of clk, and the two "
@@ -548,6 +554,9 @@ def render(label, specs, corners, values, supply, pictures, origin=None, documen
         "rst rises on the third rising edge after it (two synchronizer stages and the ready "
         "register).",
         "::\n\n" + "\n".join("   " + line for line in RESET_WAVES.splitlines()),
+        "Under mismatch at ss_cold the minimum-size CMFB reset switch can fail to hold the CMFB "
+        "control node after a power-up. The outputs then leave reset with their common mode well "
+        "above vcmo, and the CMFB removes that error after the release.",
         "overload rises when the 32nd equal bit in a row is sampled and falls at the first bit that "
         "differs. It is low while rst is high. Overload does not reset the integrator, because a "
         "steady input near full scale gives long runs of equal bits and is valid. The integrator is "
@@ -584,7 +593,9 @@ def render(label, specs, corners, values, supply, pictures, origin=None, documen
     # notes under the table
     notes = ["The supply current row is the core's mean vdd current in the transfer bench, judged "
              "against the specification's 500 uA at typical. The whole IP's current, controller "
-             "included, is the startup bench's supply_ua and is printed beside it."]
+             "included, is the startup bench's supply_ua and is printed beside it. The mismatch "
+             "rows come from runs that start from an operating point in reset. After a power-up "
+             "the first transfers err more, still within the specification's limit."]
     if not supply:
         notes.append("The startup bench of this run printed no supply current, so the whole IP's "
                      "figure is not in this run.")

@@ -57,7 +57,11 @@ The schematics of the drawn blocks hold devices only. Every device of the integr
 
 d needs 3 ns of setup to the fall of clk at the pins. d and rst pass latches that are transparent only in φ1, so neither can change a switch during φ2.
 
-While rst is high, reset switches hold the summing nodes at vcmi, the outputs at vcmo and the CMFB control node at its reference. The clocks block keeps φ1 running and holds the whole φ2 family low (p2, p2a, p2p and p2n low, p2b, p2pb and p2nb high), so no transfer disturbs the held nodes and the integrator leaves reset at zero (0.13 to 0.18 mV over the four corners on the whole core extracted, in the clean-clone CI run of 2026-12-25). The latched reset changes only in φ1, so φ2 pulses are whole or absent. After the release the output common mode settles within 10 mV of vcmo by 1.0 us at tt and ff_hot and 3.5 us at ss_cold and ss_hot in the same run, because the reset switches inject common-mode charge when they open, which the CMFB removes over a few refreshes. That does not move the differential output.
+The core's φ2 switches open a few nanoseconds after clk rises, so a next stage must connect its sampling capacitors to voutp and voutn only once the core's φ2 has ended. A 0.5 pF next stage that samples from the rise of clk fails the specification's charge-error limit.
+
+While rst is high and the devices are nominal, reset switches hold the summing nodes at vcmi, the outputs at vcmo and the CMFB control node at its reference. The vcmo source must sink the current that the OTA drives through the output reset gates while rst is high. The clocks block keeps φ1 running and holds the whole φ2 family low (p2, p2a, p2p and p2n low, p2b, p2pb and p2nb high), so no transfer disturbs the held nodes and the integrator leaves reset at zero (0.13 to 0.18 mV over the four corners on the whole core extracted, in the clean-clone CI run of 2026-12-25). The latched reset changes only in φ1, so φ2 pulses are whole or absent. After the release the output common mode settles within 10 mV of vcmo by 1.0 us at tt and ff_hot and 3.5 us at ss_cold and ss_hot in the same run, because the reset switches inject common-mode charge when they open, which the CMFB removes over a few refreshes. That does not move the differential output.
+
+Under mismatch at ss_cold the minimum-size CMFB reset switch, an NMOS that passes vbcm with only vdd on its gate, can fail to hold the CMFB control node after a power-up. The outputs then leave reset with their common mode well above vcmo, and the CMFB removes that error after the release.
 
 ## Controller
 
@@ -172,7 +176,7 @@ The tables were printed by tools/results_table.py from the `signoff run signoff/
 
 The model parameters come from the model bench at each corner: the gain curve from a .dc sweep of the OTA and CMFB schematics, k and vos from the characterization transient of the extracted core, and the slew rate and time constant from its step response. The ss_hot clip lies at ±0.931 V, where the gain falls below 40 dB; the other corners keep 40 dB to the end of the sweep. R is 0.5 at every corner.
 
-The same run gave these mismatch figures (20 fixed-seed samples, 32 cycles, ss_cold, the whole core extracted and merged with m and mult on each merged device): worst charge error 0.0080 % of full scale, and untrimmed output offset from −2.30 to +2.02 mV per transfer, with a standard deviation of 1.28 mV. The offsets spread wider than in the run before the bias and clocks were drawn (−1.34 to +1.78 mV, 0.92 mV). The merged netlist now holds every device of the core, in another order, so each sample's draws differ. A run of 60 samples of the same bench on the same netlist (`signoff sim` of the transfer bench at ss_cold, 32 cycles, made on 2026-12-26 outside CI) read a standard deviation of 1.04 mV over all 60 (range unchanged, worst charge error 0.0088 %), and 0.90 and 0.96 mV over samples 21 to 40 and 41 to 60. Sets of 20 draws on one netlist thus spread from 0.90 to 1.28 mV, and the earlier 0.92 mV lies within that, so the wider spread of the first 20 samples gives no sign of a change made by the drawn blocks. The pex_merge bench at tt read 1.46e-4 % of the 0.6 V step between the output increments on Magic's netlist of the core (402 transistors) and on the merged one (159). The noise bench's known-answer case (a resistor on 1 pF at 85 C) read 0.54 % from kT/C. The planted faults of every configuration were caught: p1a_on_late_tap read an advance of 0.162 ns, p1_taps_swapped a model step error of 0.283 %, d_latch_inverted and hold_never_ends voided their runs, overload_raises_rst failed 276 checks of the controller bench, and LVS refused flipped_ci_unit and p2_lines_crossed.
+The same run gave these mismatch figures (20 fixed-seed samples, 32 cycles, ss_cold, the whole core extracted and merged with m and mult on each merged device): worst charge error 0.0080 % of full scale, and untrimmed output offset from −2.30 to +2.02 mV per transfer, with a standard deviation of 1.28 mV. Each sample starts from an operating point in reset. After a power-up the first transfers err more, still within the specification's limit. The offsets spread wider than in the run before the bias and clocks were drawn (−1.34 to +1.78 mV, 0.92 mV). The merged netlist now holds every device of the core, in another order, so each sample's draws differ. A run of 60 samples of the same bench on the same netlist (`signoff sim` of the transfer bench at ss_cold, 32 cycles, made on 2026-12-26 outside CI) read a standard deviation of 1.04 mV over all 60 (range unchanged, worst charge error 0.0088 %), and 0.90 and 0.96 mV over samples 21 to 40 and 41 to 60. Sets of 20 draws on one netlist thus spread from 0.90 to 1.28 mV, and the earlier 0.92 mV lies within that, so the wider spread of the first 20 samples gives no sign of a change made by the drawn blocks. The pex_merge bench at tt read 1.46e-4 % of the 0.6 V step between the output increments on Magic's netlist of the core (402 transistors) and on the merged one (159). The noise bench's known-answer case (a resistor on 1 pF at 85 C) read 0.54 % from kT/C. The planted faults of every configuration were caught: p1a_on_late_tap read an advance of 0.162 ns, p1_taps_swapped a model step error of 0.283 %, d_latch_inverted and hold_never_ends voided their runs, overload_raises_rst failed 276 checks of the controller bench, and LVS refused flipped_ci_unit and p2_lines_crossed.
 
 The drawn blocks' own configurations, in the same run. The bias and clocks blocks are simulated on their own merged extractions (`make pex`); against Magic's separate fingers in the run of 2026-12-25 the bias row read the same to six digits and the clocks rows moved by at most 7 ps (the ss_cold edge, 0.533 to 0.539 ns).
 
